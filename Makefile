@@ -1,0 +1,28 @@
+# comshift build and checks
+
+SIGNOFF ?= signoff
+PYTHON ?= python3
+BUILD := build
+
+.PHONY: all rtl sp test signoff clean
+
+all: rtl
+
+rtl: $(BUILD)/rtl/trim_ctrl
+
+$(BUILD)/rtl/trim_ctrl: rtl/trim_ctrl.sv
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $@ $<
+
+# typical S-parameter sweep: phase and S31 against V_VAR
+sp: rtl
+	$(SIGNOFF) sim signoff/comshift.toml sp --corner tt
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	$(SIGNOFF) run signoff/comshift.toml
+
+clean:
+	rm -rf $(BUILD)

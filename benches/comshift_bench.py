@@ -1,0 +1,368 @@
+"""Command benches of comshift: each runs the production trim on its own sample, holds the code, and measures."""
+
+import argparse
+from concurrent.futures import ThreadPoolExecutor
+import cmath
+import math
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import measure  # noqa: E402
+from trim import production_trim as trim  # noqa: E402
+from trim import spice  # noqa: E402
+
+DECKS = ROOT / "benches" / "decks"
+LOGIC_IMAGE = ROOT / "build" / "rtl" / "trim_ctrl"
+FREQUENCY = 2.44e9
+VVAR_POINTS = [round(0.1 * step, 1) for step in range(13)]
+SCLK_PERIOD = 20e-9
+EDGE = 100e-12
+TRAN_STEP = 12e-12
+TRAN_VVAR = [0.0, 0.6, 1.2]
+BOLTZMANN = 1.380649e-23
+
+RAMP_WINDOW = 3e-6
+KICK_AT = 2e-9
+
+# Bias nodes that must settle to their healthy operating point after a ramp.
+SETTLE_NODES = ["xdut.vbu", "xdut.itail", "xdut.vcm", "xdut.ild"]
+
+# Thin-oxide nodes probed in the ring bench: (gate, channel) pairs inside the macro.
+OXIDE_PAIRS = [
+    ("xdut.xvaractor.centre", "xdut.xvaractor.outa"),
+    ("xdut.xvaractor.centre", "xdut.xvaractor.outb"),
+    ("xdut.x", "xdut.xinductor.xota1.tail"),
+    ("xdut.vcm", "xdut.xinductor.xota1.tail"),
+    ("xdut.vcm", "xdut.xinductor.xota2.tail"),
+    ("xdut.xinductor.y", "xdut.xinductor.xota2.tail"),
+]
+
+
+class Bench:
+    def __init__(self):
+        try:
+            self.header_path = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.vddhv = float(os.environ["SIGNOFF_VDDHV"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+        except KeyError as missing:
+            raise SystemExit(f"bench: {missing} is not set; run it through signoff")
+        self.header = spice.read_header(self.header_path)
+
+    def held_trim(self):
+        backend = trim.NgspiceBackend(self.header_path, self.netlist, self.folder)
+        return trim.run_trim(backend)
+
+    def deck(self, name, testbench, control, params, substitutions=None, header=None):
+        body = (DECKS / testbench).read_text()
+        for key, value in (substitutions or {}).items():
+            body = body.replace(f"@{key}@", value)
+        if "@" in body.split(".control")[0]:
+            raise SystemExit(f"bench: unfilled placeholder in {testbench}")
+        text = spice.compose(f"comshift {name}", header or self.header, self.netlist,
+                             body + control + f'\necho "{spice.DONE}"\n.endc\n', params)
+        return spice.run(text, self.folder, name)
+
+
+def emit(name, value, digits=4):
+    if value is None or (isinstance(value, float) and (math.isnan(value) or math.isinf(value))):
+        raise SystemExit(f"bench: figure {name} has no finite value")
+    print(f"{name} = {value:.{digits}g}")
+
+
+def sparameters(path):
+    """Frequency and the four two-port S-parameters from a wrdata file of S_1_1 S_1_2 S_2_1 S_2_2."""
+    rows = measure.read_columns(path, 9, header=True)
+    out = []
+    for row in rows:
+        s = [complex(row[1 + 2 * k], row[2 + 2 * k]) for k in range(4)]
+        out.append((row[0],) + tuple(s))
+    return out
+
+
+def at_frequency(rows, frequency):
+    best = min(rows, key=lambda row: abs(row[0] - frequency))
+    if abs(best[0] - frequency) > 1e6:
+        raise SystemExit(f"bench: no sweep point at {frequency:g} Hz")
+    return best
+
+
+def run_sp(bench):
+    held = bench.held_trim()
+    control = "\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    for vvar in VVAR_POINTS:
+        control += (f"alterparam vvar={vvar}\nreset\nsp lin 201 1e9 5e9\n"
+                    f"wrdata sp_{vvar}.dat S_1_1 S_1_2 S_2_1 S_2_2\n")
+    bench.deck("sp", "sp_testbench.cir", control, {"code": held.code, "vvar": 0.6})
+    phases = []
+    for vvar in VVAR_POINTS:
+        rows = sparameters(bench.folder / f"sp_{vvar}.dat")
+        _, s11, s12, s21, s22 = at_frequency(rows, FREQUENCY)
+        phases.append(math.degrees(cmath.phase(s21)))
+        emit("s31_db", measure.db20(s21))
+        band = [row for row in rows if 2.40e9 - 1e6 <= row[0] <= 2.48e9 + 1e6]
+        emit("s11_db", max(measure.db20(row[1]) for row in band))
+        stability = [measure.rollett(row[1], row[2], row[3], row[4]) for row in rows]
+        emit("k", min(k for k, _ in stability))
+        emit("delta_mag", max(delta for _, delta in stability))
+        emit(f"phase_vvar{vvar}_deg", phases[-1])
+        emit(f"s13_worst_vvar{vvar}_db", max(measure.db20(row[2]) for row in rows))
+    emit("phase_range_deg", measure.phase_span_deg(phases))
+    emit("trim_residual_deg", held.residual_deg)
+    emit("held_code", held.code)
+
+
+def run_trim(bench):
+    held = bench.held_trim()
+    reference = trim.REFERENCE_DEG
+    emit("phase_deg", reference + trim.wrap_deg(held.phases[held.code] - reference))
+    emit("phase_untrimmed_deg", reference + trim.wrap_deg(held.phases[trim.MID_CODE] - reference))
+    emit("held_code", held.code)
+    steps = held.steps_deg()
+    emit("step_max_deg", max(abs(step) for step in steps.values()))
+    emit("step_min_deg", min(abs(step) for step in steps.values()))
+    for code, step in steps.items():
+        emit(f"step_code{code}_deg", step)
+
+
+def serial_load(code, start=20e-9, vdd=1.2):
+    """PWL strings for a reset, five SDI bits MSB first and an update strobe; returns them and the end time."""
+    def pwl(points):
+        text, level = [], None
+        for time, value in points:
+            if level is not None and value != level:
+                text.append(f"{time:.4g} {level:g}")
+                text.append(f"{time + EDGE:.4g} {value:g}")
+            elif level is None:
+                text.append(f"0 {value:g}")
+            level = value
+        return " ".join(text)
+
+    rstn = [(0.0, vdd), (2e-9, 0.0), (12e-9, vdd)]
+    sclk, sdi, supd = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)]
+    bits = [(code >> shift) & 1 for shift in (4, 3, 2, 1, 0)]
+    for index in range(6):
+        rise = start + index * SCLK_PERIOD + SCLK_PERIOD / 2
+        if index < 5:
+            sdi.append((rise - SCLK_PERIOD / 2, vdd * bits[index]))
+        else:
+            supd.append((rise - SCLK_PERIOD / 2, vdd))
+        sclk.append((rise, vdd))
+        sclk.append((rise + SCLK_PERIOD / 2, 0.0))
+    end = start + 6 * SCLK_PERIOD
+    supd.append((end, 0.0))
+    return {"sclk_pwl": pwl(sclk), "sdi_pwl": pwl(sdi), "supd_pwl": pwl(supd), "rstn_pwl": pwl(rstn)}, end
+
+
+def logic_waves(bench, held_code):
+    waves, loaded = serial_load(held_code, vdd=bench.vdd)
+    if not LOGIC_IMAGE.exists():
+        raise SystemExit(f"bench: {LOGIC_IMAGE} is missing; run make rtl")
+    waves["logic_image"] = str(LOGIC_IMAGE)
+    waves["logic_threshold"] = f"{bench.vdd / 2:g}"
+    waves["logic_high"] = f"{bench.vdd:g}"
+    return waves, loaded
+
+
+def tran_runs(bench, held_code, vvar_points, stop, name, saved, amplitude_pwl):
+    """One transient a V_VAR point, each from its own operating point, with the logic loading the code.
+
+    Each point is its own ngspice run of the same circuit text and seed, because the Icarus process
+    behind d_cosim cannot restart at time zero after a reset. The runs go side by side, one thread each.
+    """
+    waves, _ = logic_waves(bench, held_code)
+    waves["amplitude_pwl"] = amplitude_pwl
+    waves["vvar_pwl"] = "0 {vvar}"
+
+    def one(index):
+        control = (f"\n.control\nset wr_singlescale\nsave {' '.join(saved)}\n"
+                   f"tran {TRAN_STEP:g} {stop:.4g} 0 {TRAN_STEP:g}\nwrdata {name}_{index}.dat {' '.join(saved)}\n")
+        bench.deck(f"{name}_{index}", "tran_testbench.cir", control,
+                   {"code": held_code, "vvar": vvar_points[index]}, waves)
+        return measure.read_columns(bench.folder / f"{name}_{index}.dat", 1 + len(saved))
+
+    with ThreadPoolExecutor(max_workers=len(vvar_points)) as pool:
+        return list(pool.map(one, range(len(vvar_points))))
+
+
+def run_tran(bench):
+    held = bench.held_trim()
+    _, loaded = serial_load(held.code, vdd=bench.vdd)
+    window = (loaded + 300e-9, loaded + 308.2e-9)
+    # 6.3 mV from the source is -40 dBm available into 50 ohm, 12 dB below the typical compression
+    # point, where the OTA inputs at Y still see less than +/-20 mV.
+    runs = tran_runs(bench, held.code, TRAN_VVAR, window[1] + 1e-9, "tran",
+                     ["v(tone)", "v(rfout)", "v(t0)", "v(t1)", "v(t2)", "v(t3)", "v(t4)"], "0 0.00632")
+    phases = []
+    for vvar, rows in zip(TRAN_VVAR, runs):
+        times = [row[0] for row in rows]
+        phase = measure.relative_phase_deg(times, [row[1] for row in rows], [row[2] for row in rows],
+                                           FREQUENCY, *window)
+        loaded_code = sum(1 << k for k in range(5) if rows[-1][3 + k] > bench.vdd / 2)
+        if loaded_code != held.code:
+            raise SystemExit(f"bench: logic loaded code {loaded_code}, trim held {held.code}")
+        emit(f"phase_vvar{vvar}_deg", phase)
+        phases.append(phase)
+    emit("phase_span_deg", measure.phase_span_deg(phases))
+    emit("loaded_code", held.code)
+
+
+def ramp_cases():
+    """Slow and fast ramps in both supply orders: (name, vdd start, vddhv start, ramp)."""
+    # The slow ramp is 2 us: on a 10 us ramp the last 10% alone takes 1 us, longer than the
+    # start-up limit, and every supply-dependent current moves by more than 2% over it.
+    cases = []
+    for speed, ramp in (("slow", 2e-6), ("fast", 100e-9)):
+        cases.append((f"{speed}_vdd_first", 0.0, ramp, ramp))
+        cases.append((f"{speed}_vddhv_first", ramp, 0.0, ramp))
+    return cases
+
+
+def run_ring(bench):
+    held = bench.held_trim()
+    vvar = float(os.environ["SIGNOFF_VVAR"])
+    probes = ["i(vsupply)", "i(vsupplyhv)"] + [f"v({node})" for node in SETTLE_NODES]
+    oxide = sorted({node for pair in OXIDE_PAIRS for node in pair})
+    saved = probes + [f"v({node})" for node in oxide]
+    params = {"code": held.code, "vvar": vvar, "start_vdd": 0, "start_hv": 0, "ramp": 1e-9, "kick_at": 1,
+              "powered": 1}
+    control = "\n.control\nset wr_singlescale\n"
+    control += f"op\nwrdata ring_op.dat {' '.join(saved)}\nalterparam powered=0\n"
+    for name, start_vdd, start_hv, ramp in ramp_cases():
+        end = max(start_vdd, start_hv) + ramp + RAMP_WINDOW
+        control += (f"alterparam start_vdd={start_vdd:g}\nalterparam start_hv={start_hv:g}\nalterparam ramp={ramp:g}\n"
+                    f"reset\nsave {' '.join(saved)}\ntran {ramp / 200:g} {end:g} uic\n"
+                    f"wrdata ring_{name}.dat {' '.join(saved)}\n")
+    control += ("alterparam powered=1\nalterparam start_vdd=0\nalterparam start_hv=0\nalterparam ramp=1e-9\n"
+                f"alterparam kick_at={KICK_AT:g}\nreset\nsave v(rfout) v(xdut.x)\n"
+                f"tran 5p {KICK_AT + 30e-9:g} 0 5p\nwrdata ring_kick.dat v(rfout) v(xdut.x)\n")
+    bench.deck("ring", "ring_testbench.cir", control, params)
+
+    healthy = measure.read_columns(bench.folder / "ring_op.dat", 1 + len(saved))[0][1:]
+    worst_time, worst_error, worst_oxide = 0.0, 0.0, 0.0
+    for name, start_vdd, start_hv, ramp in ramp_cases():
+        case_time = 0.0
+        rows = measure.read_columns(bench.folder / f"ring_{name}.dat", 1 + len(saved))
+        times = [row[0] for row in rows]
+        powered = max(start_vdd, start_hv) + 0.9 * ramp
+        for index in range(len(probes)):
+            values = [row[1 + index] for row in rows]
+            target = healthy[index]
+            if target == 0.0:
+                raise SystemExit(f"bench: healthy value of {probes[index]} is zero")
+            error = abs(values[-1] - target) / abs(target) * 100.0
+            worst_error = max(worst_error, error)
+            try:
+                settle = measure.settling_time(times, values, target, 0.02, powered)
+            except measure.MeasureError:
+                # never inside the band: the whole window after power-up is reported, which fails the row
+                settle = times[-1] - powered
+            case_time = max(case_time, settle)
+            print(f"settle_{name}_{probes[index]} = {settle * 1e9:.4g}", file=sys.stderr)
+        worst_time = max(worst_time, case_time)
+        for gate, channel in OXIDE_PAIRS:
+            g, c = 1 + len(probes) + oxide.index(gate), 1 + len(probes) + oxide.index(channel)
+            worst_oxide = max(worst_oxide, max(abs(row[g] - row[c]) for row in rows))
+        emit(f"startup_{name}_ns", case_time * 1e9)
+    emit("startup_ns", worst_time * 1e9)
+    emit("startup_error_pct", worst_error)
+    emit("oxide_max_v", worst_oxide)
+
+    rows = measure.read_columns(bench.folder / "ring_kick.dat", 3)
+    times = [row[0] for row in rows]
+    late = (KICK_AT + 20e-9, KICK_AT + 30e-9)
+    ring = max(measure.peak_to_peak(times, [row[column] for row in rows], *late) for column in (1, 2))
+    emit("ring_mv", ring * 1e3)
+    emit("held_code", held.code)
+
+
+def run_ai(bench):
+    code = int(float(os.environ["SIGNOFF_CODE"]))
+    vvar = float(os.environ["SIGNOFF_VVAR"])
+    # The kick is a current pulse into the inductor node of the macro, with both ports terminated.
+    control = ("\n.control\nset wr_singlescale\nsave v(xdut.x)\n"
+               f"tran 2p {KICK_AT + 12e-9:g} 0 2p\nwrdata ai.dat v(xdut.x)\n")
+    bench.deck("ai", "ai_testbench.cir", control, {"code": code, "vvar": vvar, "kick_at": KICK_AT})
+    rows = measure.read_columns(bench.folder / "ai.dat", 2)
+    times = [row[0] for row in rows]
+    values = [row[1] for row in rows]
+    emit("decay_ratio", measure.decay_ratio(times, values, (KICK_AT + 0.2e-9, KICK_AT + 2.2e-9),
+                                            (KICK_AT + 8e-9, KICK_AT + 10e-9)))
+
+
+def run_power(bench):
+    held = bench.held_trim()
+    _, loaded = serial_load(held.code, vdd=bench.vdd)
+    start, stop = loaded + 150e-9, loaded + 170e-9
+    rows = tran_runs(bench, held.code, [0.6], stop, "power", ["i(vsupply)", "i(vsupplyhv)"], "0 0")[0]
+    window = [row for row in rows if start <= row[0] <= stop]
+    if len(window) < 10:
+        raise SystemExit("bench: too few samples in the power window")
+    core = -sum(row[1] for row in window) / len(window) * bench.vdd
+    high = -sum(row[2] for row in window) / len(window) * bench.vddhv
+    emit("power_vdd_mw", core * 1e3)
+    emit("power_vddhv_mw", high * 1e3)
+    emit("power_mw", (core + high) * 1e3)
+    emit("held_code", held.code)
+
+
+def run_noise(bench):
+    held = bench.held_trim()
+    control = ("\n.control\noption sparse\nnoise v(rfout) vsource lin 2 2.44e9 2.45e9\n"
+               "setplot noise1\nlet density = inoise_spectrum[0]\necho \"noisepoint $&density\"\n")
+    text = bench.deck("noise", "noise_testbench.cir", control, {"code": held.code, "vvar": 0.6})
+    rows = spice.records(text, "noisepoint", 1)
+    if len(rows) != 1:
+        raise SystemExit("bench: no input-referred noise density")
+    density = rows[0][0]
+    source = 4.0 * BOLTZMANN * (bench.temp + 273.15) * 50.0
+    emit("nf_db", 10.0 * math.log10(density ** 2 / source))
+    emit("held_code", held.code)
+
+
+def run_p1db(bench):
+    held = bench.held_trim()
+    _, loaded = serial_load(held.code, vdd=bench.vdd)
+    levels = [-30.0, -20.0, -15.0, -10.0, -6.0, -3.0, 0.0, 3.0]
+    time = loaded + 150e-9
+    steps, marks = ["0 0"], []
+    for level in levels:
+        # EMF amplitude for the available power of a 50 ohm source
+        amplitude = math.sqrt(8.0 * 50.0 * 1e-3 * 10 ** (level / 10.0))
+        steps.append(f"{time:.4g} {amplitude:.5g}")
+        marks.append((time + 6e-9, time + 10.1e-9))
+        time += 10.5e-9
+        steps.append(f"{time - 0.1e-9:.4g} {amplitude:.5g}")
+    rows = tran_runs(bench, held.code, [0.6], time, "p1db", ["v(tone)", "v(rfout)"], " ".join(steps))[0]
+    times = [row[0] for row in rows]
+    out = [row[2] for row in rows]
+    pout = []
+    for start, stop in marks:
+        amplitude = abs(measure.tone_phasor(times, out, FREQUENCY, start, stop))
+        pout.append(10.0 * math.log10(amplitude ** 2 / (2.0 * 50.0) / 1e-3))
+    emit("gain_small_db", pout[0] - levels[0])
+    emit("p1db_dbm", measure.compression_point(levels, pout))
+    emit("held_code", held.code)
+
+
+def main(argv=None):
+    benches = {"sp": run_sp, "trim": run_trim, "tran": run_tran, "ring": run_ring, "ai": run_ai,
+               "power": run_power, "noise": run_noise, "p1db": run_p1db}
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(benches))
+    args = parser.parse_args(argv)
+    bench = Bench()
+    try:
+        benches[args.bench](bench)
+    except (spice.SpiceError, trim.TrimError, measure.MeasureError) as error:
+        raise SystemExit(f"bench {args.bench}: {error}")
+
+
+if __name__ == "__main__":
+    main()

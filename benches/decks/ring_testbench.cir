@@ -1,0 +1,31 @@
+* macro with ports terminated: supply ramps, then a kick at RFIN
+xdut rfin rfout vvar iref t0 t1 t2 t3 t4 vdd vddhv 0 comshift
+
+* supplies ramp in a chosen order; powered = 1 holds them up for the operating point
+vsupply vdd 0 pwl(0 {vdd*powered} {start_vdd} {vdd*powered} {start_vdd + ramp} {vdd})
+vsupplyhv vddhv 0 pwl(0 {vddhv*powered} {start_hv} {vddhv*powered} {start_hv + ramp} {vddhv})
+
+* 50 ps kick from 50 ohm, next stage 50 ohm with 100 fF
+vkick kick 0 dc 0 pulse(0 0.5 {kick_at} 10p 10p 30p 1)
+rsource kick rfin 50
+rload rfout 0 50
+cnext rfout 0 100f
+
+* phase control and bias
+vvarsource vvar_src 0 {vvar}
+rvvar vvar_src vvar 1k
+iiref 0 iref pwl(0 {20u*powered} {start_hv} {20u*powered} {start_hv + ramp} 20u)
+riref iref 0 1meg
+ciref iref 0 0.5p
+
+* trim code through 1 kohm, following the core supply
+vbit0 bit0 0 pwl(0 {powered*vdd*(floor(code/1) - 2*floor(code/2))} {start_vdd} {powered*vdd*(floor(code/1) - 2*floor(code/2))} {start_vdd + ramp} {vdd*(floor(code/1) - 2*floor(code/2))})
+vbit1 bit1 0 pwl(0 {powered*vdd*(floor(code/2) - 2*floor(code/4))} {start_vdd} {powered*vdd*(floor(code/2) - 2*floor(code/4))} {start_vdd + ramp} {vdd*(floor(code/2) - 2*floor(code/4))})
+vbit2 bit2 0 pwl(0 {powered*vdd*(floor(code/4) - 2*floor(code/8))} {start_vdd} {powered*vdd*(floor(code/4) - 2*floor(code/8))} {start_vdd + ramp} {vdd*(floor(code/4) - 2*floor(code/8))})
+vbit3 bit3 0 pwl(0 {powered*vdd*(floor(code/8) - 2*floor(code/16))} {start_vdd} {powered*vdd*(floor(code/8) - 2*floor(code/16))} {start_vdd + ramp} {vdd*(floor(code/8) - 2*floor(code/16))})
+vbit4 bit4 0 pwl(0 {powered*vdd*(floor(code/16) - 2*floor(code/32))} {start_vdd} {powered*vdd*(floor(code/16) - 2*floor(code/32))} {start_vdd + ramp} {vdd*(floor(code/16) - 2*floor(code/32))})
+rbit0 bit0 t0 1k
+rbit1 bit1 t1 1k
+rbit2 bit2 t2 1k
+rbit3 bit3 t3 1k
+rbit4 bit4 t4 1k

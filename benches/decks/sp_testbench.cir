@@ -1,0 +1,30 @@
+* macro as a two-port, ports 1 and 3 at 50 ohm
+xdut rfin rfout vvar iref t0 t1 t2 t3 t4 vdd vddhv 0 comshift
+
+* supplies
+vsupply vdd 0 {vdd}
+vsupplyhv vddhv 0 {vddhv}
+
+* ports, next stage 50 ohm with 100 fF
+vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+vport3 rfout 0 dc 0 ac 0 portnum 2 z0 50
+cnext rfout 0 100f
+
+* phase control and bias
+vvarsource vvar_src 0 {vvar}
+rvvar vvar_src vvar 1k
+iiref 0 iref 20u
+riref iref 0 1meg
+ciref iref 0 0.5p
+
+* trim code through 1 kohm
+vbit0 bit0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
+vbit1 bit1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vbit2 bit2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vbit3 bit3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vbit4 bit4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+rbit0 bit0 t0 1k
+rbit1 bit1 t1 1k
+rbit2 bit2 t2 1k
+rbit3 bit3 t3 1k
+rbit4 bit4 t4 1k

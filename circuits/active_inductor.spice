@@ -1,0 +1,34 @@
+* active_inductor: gyrator of two OTAs seen at x
+* Junctions on every MOS: as = ad = w*0.145u, ps = pd = w + ng*0.29u.
+
+.subckt active_inductor x vcm itail vdd vss
+
+* tail reference
+* 3 units of 5u/0.5u, the OTA tails hold 32 each
+xdiode itail itail vss vss sg13_lv_nmos w=15u l=0.5u ng=3 as=2.175p ad=2.175p ps=15.87u pd=15.87u
+
+* gyrator
+xota1 x vcm y itail vdd vss ota
+xota2 vcm y x itail vdd vss ota
+
+* negative conductance at y
+* Cancels most of the OTA1 output conductance, so the inductor loss stays low at 1 GHz.
+* Its tail scales with itail like g_o does.
+xneg1 vdd y neg vss sg13_lv_nmos w=24u l=0.13u ng=6 as=3.48p ad=3.48p ps=25.74u pd=25.74u
+xneg2 y vcm neg vss sg13_lv_nmos w=24u l=0.13u ng=6 as=3.48p ad=3.48p ps=25.74u pd=25.74u
+xneg3 neg itail vss vss sg13_lv_nmos w=30u l=0.5u ng=6 as=4.35p ad=4.35p ps=31.74u pd=31.74u
+
+* vcm decoupling
+xcvcm vcm vss cap_cmim w=36.5u l=36.5u
+
+* loss at x, AC-coupled
+* The OTA excess phase acts as a negative conductance at x of about 2/(L wp).
+* The rppd sets the fixed part and the triode nMOS (gate on itail) the part that
+* grows with the trim current. Both sit behind 2 pF so the gyrator DC loop is untouched.
+xcloss x loss cap_cmim w=36.5u l=36.5u
+* 850 ohm
+xrloss loss vss vss rppd w=2u l=6.29u b=0
+* 4 units of 5u/0.5u at VDS = 0
+xgloss loss itail vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=2.9p ad=2.9p ps=21.16u pd=21.16u
+
+.ends active_inductor

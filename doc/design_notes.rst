@@ -1,0 +1,115 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and the fix. Figures name the bench
+that showed them; "tt" is the typical corner of the signoff configuration.
+
+Circulator
+----------
+
+**Each pass loses about 5.9 dB.** The first cut at 10.2 mA from 3.3 V gives S21 of -5.87 dB and
+S32 of -5.86 dB at 2.44 GHz (``circulator_sp``, tt), against the plan's -1.0 dB. A nodal model of the
+ring, fitted to the kit's device data within 0.3 dB, shows where it goes. Ideal transistors reach
+-1.0 dB a pass only while S13 is free; holding S13 to -10.5 dB costs 2 dB, because M2 carries both
+the 2 to 3 pass and the 3 to 1 leak. The gate and drain capacitance of sg13_hv_nmos at minimum L
+costs another 2.5 dB, and more current does not buy it back (-6.2 dB at 7 mA, -5.5 dB at 15 mA).
+No fix yet. The macro's S31 sits near -12 dB with a nearly lossless load, so the s31 row stays
+pending with its measured value.
+
+**Wide single instances lose gm at 2.44 GHz.** A 640 um device lost 22% of Re(Y21) between
+100 MHz and 2.44 GHz, and Re(Y11) grew with the width of each instance whatever its finger count.
+The kit adds one gate resistance for each instance. The ring is built from 40 um cells, each its
+own instance, and the layout must keep them so.
+
+**Short rppd resistors came out 35 ohm high.** The kit adds about 70/w ohm (w in um) of end
+resistance, which the sheet resistance alone misses. Feedback resistors are now sized with
+R = 260 l/(w + 0.006) + 70/w and drawn 10 um wide below 150 ohm.
+
+**S13 broke its limit at ss_cold.** The first cut reached -9.85 dB at ss_cold, where gm is
+higher. Refitting for -11.2 dB in the nodal model gave -11.5 dB at tt and -10.7 dB at ss_cold for
+0.1 dB of transmission.
+
+Active inductor and varactor
+----------------------------
+
+**The plain OTA is too slow for the plan.** With VCM at 0.6 V and an nMOS tail, the input pair
+gets about 0.5 V of VGS and runs in moderate inversion. The mirror pole then stays near 3 GHz for
+any mirror width, since the pair's drain capacitance dominates, and the transconductance lags by
+17 degrees at 2.44 GHz. The first gyrator had R of -25 ohm at 2.44 GHz and its self-resonance at
+3.9 GHz. A smaller pair at higher density moved the self-resonance to 4.4 GHz, still short of the
+plan's 6 GHz, and an AC-coupled loss branch at X cancels the excess phase (below).
+
+**A resistor from X to VCM latched the gyrator.** VCM comes from a high-impedance source, so it
+followed X through the resistor, and OTA2, whose reference input is VCM, closed a positive DC
+loop. X went to 1.18 V. The loss branch is now 2 pF to VSS, then an 850 ohm rppd in parallel with a
+triode nMOS gated from the tail bias, so it draws no DC current and its conductance grows with the
+trim current like the excess-phase term it cancels.
+
+**A flat loss at X left some codes negative.** When code 16 had R below 5 ohm, code 31 reached
+-3.5 ohm near 3.2 GHz. The triode part of the loss branch, gated from the tail bias, fixed it at tt.
+A half pair at Y cancels most of OTA1's output conductance, which otherwise made the loss fall as
+1/w^2 and left the band's top negative.
+
+**An explicit C_Y did not help.** The parasitic capacitance at Y is about 100 fF, which alone gives
+10 nH at 3.3 mS. A MIM C_Y large enough for a phase-lead resistor forced more gm, more device
+capacitance at X and a lower self-resonance, so C_Y is left to the parasitics.
+
+**A large varactor pair resonated with the inductor.** The inversion-mode varactor's least
+capacitance is fringe-limited at 0.83 fF/um, so a pair carrying the whole series capacitance needs
+1000 to 1800 um. Its outer-node junctions then put about 0.5 pF at node B, which resonated with the
+inductor through Cc2 near 2 GHz. The pair is now 130 um at L = 0.5 um with a fixed 0.43 pF MIM
+across it.
+
+**The C-V step of the 0.5 um device sits low.** Reverse short-channel effect lowers its threshold,
+so nearly all the tuning happened below 0.45 V. A divider to VSS scales V_VAR by 0.46.
+
+**The load fails at every corner but tt.** With a fixed tail current at each code (``ai_load``),
+ss_cold leaves the OTA tail 38 mV of VDS and no code reaches 8.4 nH, and ff_cold has negative loss
+at every code. The constant-gm bias lowers the tail current at cold, which makes ss_cold worse.
+Open. The sp rows at ss_cold and ss_hot stay pending.
+
+Trim DAC and bias
+-----------------
+
+**Offset plus code times unit cannot meet three points.** A straight line through 76 uA at code 0
+and 145 uA at code 31 gives 112 uA at code 16, not 100 uA. The ends were kept. Steps equal in L
+need a DAC that is not binary in current (second review, case S3).
+
+**The reference moved with the supply.** A plain beta multiplier with plain mirrors moved the tail
+current by 2.9% per 50 mV of VDD, since its loop gain amplifies channel-length modulation. Cascodes
+on every branch that sees VDD, with the DAC's on-switches as cascodes, brought it to -1.0% and +0.8%
+at 90% and 110% of VDD.
+
+**A second operating point.** The reference's nMOS cascode first took its gate from VCM, which comes
+from the reference itself, and a DC sweep of VDD stayed at 2.3 to 3.5 uA up to 1.15 V. The cascode
+gate now has its own two-diode bias.
+
+**DNL from narrow switches.** With 0.5 um of switch width a unit, bit 4 gave 0.65% more than sixteen
+units. One 1 um finger a unit at L = 0.3 um keeps every tap at one voltage, and DNL fell to 0.0013 LSB.
+
+**VCM drift.** One diode over a large rppd drop drifted by +1.3 mV/K. Two wide diodes over a smaller
+drop give -0.5 mV/K.
+
+Benches
+-------
+
+**The logic shifted on both clock edges in ngspice.** With an adc_bridge band between in_low and
+in_high, every edge passes through an unknown level, and Icarus under d_cosim then saw a rising edge
+on the falling SCLK edge too. The loaded code came out 0 instead of 16 (``tran``, tt). The input
+bridge now has one threshold at VDD/2.
+
+**V_VAR steps settle slowly.** The varactor's outer nodes return to VSS through about 185 kohm
+against 3 pF of Cc1 and Cc2, a time constant near 0.55 us. A transient that stepped V_VAR every
+300 ns read phases up to 100 degrees off the S-parameter sweep. The tran bench now runs one
+transient for each V_VAR point from its own operating point, with the logic loading the held code.
+
+**The ring bench's operating point had no supplies.** The supplies are PWL ramps, which are 0 V at
+time zero, so the healthy reference was taken with everything off. A parameter now holds the
+supplies up for the operating point only.
+
+**A 10 us ramp cannot meet a 1 us start-up limit.** Its last 10% alone takes 1 us, and every
+supply-dependent current moves by more than 2% over it. The slow ramp is 2 us, twenty times the
+fast one.
+
+**One-point sweeps.** ngspice gives one frequency for ``sp lin 2`` over a 1 MHz span, and indexing
+the result fails. The trim deck sweeps three points around 2.44 GHz and takes the middle one.

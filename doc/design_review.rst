@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it and who were given only the
+requirements and the plan. A second review of the plan, by reading alone, added the cases S1 to S5.
+Each row gives the failing case as it was shown, its severity, the fix that went into the design,
+and the run or test that covers it now. "Open" means the fix is not in the design yet, and the
+row stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - With a fixed reference current and the code held from 27 C, the OTA transconductance moves by
+       0.81x at 85 C and 1.34x at -40 C, so L moves by 1.5x and 0.56x and the tuning range falls to
+       about 70 degrees at three corners.
+     - fatal
+     - Constant-gm reference on rppd feeds the DAC unit, so gm follows 1/R. It has a start-up circuit.
+     - ``sp`` at every corner (phase_range, function), ``bias_temp`` block bench, ``ring`` (startup)
+   * - 2
+     - At 3 mA a device, 40 to 45 mS needs gm/Id of 15 on sg13_hv_nmos, about 2 pF of gate on each
+       50 ohm port, so S11 is near -4 dB. A smaller gate needs more current than the power budget.
+     - fatal
+     - Circulator designed first, from a one-device bench (gm, Cgg, Cgd against current) and a
+       three-port bench of the circulator alone.
+     - ``circulator_device`` and ``circulator_sp`` block benches, ``power`` row
+   * - 3
+     - A plain five-transistor OTA leaves 10 to 16 ohm of inductor loss, while its excess phase
+       subtracts 30 to 50 ohm, so R turns negative above about 3 GHz.
+     - fatal
+     - See S4, which supersedes the series-resistor cure of the plan.
+     - ``ai_load`` block bench (least Re(Z) at port 2, 1 to 5 GHz, codes 0, 16, 31), ``ai`` (gyrator_stability)
+   * - 4
+     - Port-1 to port-3 leakage of -15 to -18 dB and a -12 dB port-2 match swing S31 from -9 to +1 dB
+       and can shrink the range to 84 degrees.
+     - fatal
+     - S31 budget written as two passes, reflection, leakage and re-reflection. Isolation -25 dB and
+       port-2 match -20 dB as circulator targets.
+     - ``circulator_sp`` block bench, ``sp`` (s31, phase_range)
+   * - 5
+     - A symmetric ring passes port 3 back to port 1 with about the forward gain, and K falls to 0.83
+       to 0.91 somewhere in 1 to 5 GHz.
+     - fatal
+     - The M2 branch (port 3 to port 1) is sized weaker, with S13 at most -10 dB from 1 to 5 GHz.
+     - ``circulator_sp`` (worst S13), ``sp`` (stability_k, stability_delta)
+   * - 6
+     - A model cascade without the re-reflection at port 2 errs by 10 to 12 degrees.
+     - serious
+     - The model uses S31c + S21 S32 G/(1 - S22 G).
+     - Open. The model is not built yet.
+   * - 7
+     - A VDDHV ramp or a power-down with VDD first steps the varactor's outer node through Cc1, so a
+       thin oxide can see up to 2.3 V.
+     - serious
+     - The ring bench ramps both supplies in both orders and prints the largest voltage across every
+       thin-oxide varactor and OTA input.
+     - ``ring`` (oxide_max_v, a project figure held to 1.32 V)
+   * - 8
+     - With steps equal in current and L going as 1/I, the phase step is 8.7 degrees at code 0 and
+       4.6 at code 31, so the fast die's residual reaches 6.5 degrees.
+     - serious
+     - See S3.
+     - ``trim`` (step of every code), ``sp`` (trim_coverage), trim tests at both end codes
+   * - 9
+     - RST_N set only TRIM, so SDO stayed unknown after reset.
+     - minor
+     - RST_N clears the shift register and the SDO flip-flop too.
+     - Open. The Icarus reset test is not built yet.
+   * - 10
+     - A varactor bulk on its outer node simulates a device that cannot be drawn on the substrate.
+     - serious
+     - Bulk to VSS in the schematic; the outer nodes sit at 0 V DC and their junctions are part of
+       the swing budget.
+     - ``ai_load`` block bench (C against V_VAR), later the core LVS
+   * - S1
+     - A start-up row that compares each current with its own final value passes when the
+       constant-gm reference never starts, since a dead circuit settles at once.
+     - fatal
+     - Each ramped quantity is compared with the healthy operating point of the same corner and
+       code, and a slow and a fast ramp run in both supply orders.
+     - ``ring`` (startup, startup_error_pct), ``bias_start`` block bench
+   * - S2
+     - Varactor bulks on RF nodes short to the substrate once drawn.
+     - serious
+     - Already handled by finding 10.
+     - As finding 10
+   * - S3
+     - A binary DAC gives steps equal in current, not in L. A fast die near code 0 sees steps of
+       about 11.7 degrees, so up to 5.9 degrees remain after trim.
+     - serious
+     - Measured first. See the ``trim`` bench's step figures and ``doc/design_notes.rst``.
+     - ``trim`` (step_max_deg), ``sp`` (trim_coverage)
+   * - S4
+     - A 15 GHz mirror pole makes the loss resistance negative, and a series resistor at port 2
+       cannot mend it because the negative part grows as frequency squared.
+     - serious
+     - A resistor from X to a decoupled VCM, whose loss also grows as frequency squared.
+     - ``ai_load`` (least Re(Z), 1 to 5 GHz), ``ai`` (gyrator_stability)
+   * - S5
+     - SDO changed on the SCLK edge on which the next channel samples it, a hold failure between
+       chained channels with clock skew.
+     - serious
+     - SDO comes from a flip-flop on the falling SCLK edge, cleared by RST_N.
+     - Open. The chained-register logic bench is not built yet.

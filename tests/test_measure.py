@@ -1,0 +1,119 @@
+import cmath
+import math
+
+import pytest
+
+from benches import measure
+
+
+def tone(frequency, phase_deg, amplitude=1.0, step=5e-12, stop=10e-9):
+    times = [k * step for k in range(int(stop / step) + 1)]
+    values = [amplitude * math.cos(2 * math.pi * frequency * t + math.radians(phase_deg)) for t in times]
+    return times, values
+
+
+def test_relative_phase_known_answer_and_sign():
+    times, ref = tone(2.44e9, 0.0)
+    _, late = tone(2.44e9, -60.0, amplitude=0.5)
+    _, early = tone(2.44e9, 60.0, amplitude=2.0)
+    assert measure.relative_phase_deg(times, ref, late, 2.44e9, 1e-9, 9e-9) == pytest.approx(-60.0, abs=0.2)
+    assert measure.relative_phase_deg(times, ref, early, 2.44e9, 1e-9, 9e-9) == pytest.approx(60.0, abs=0.2)
+
+
+def test_tone_amplitude_is_not_off_by_two():
+    times, values = tone(2.44e9, 30.0, amplitude=0.25)
+    phasor = measure.tone_phasor(times, values, 2.44e9, 1e-9, 9e-9)
+    assert abs(phasor) == pytest.approx(0.25, rel=0.01)
+
+
+def test_phase_across_the_wrap():
+    times, ref = tone(2.44e9, 0.0)
+    _, out = tone(2.44e9, 179.0)
+    _, other = tone(2.44e9, -179.0)
+    assert measure.relative_phase_deg(times, ref, out, 2.44e9, 1e-9, 9e-9) == pytest.approx(179.0, abs=0.3)
+    assert measure.relative_phase_deg(times, ref, other, 2.44e9, 1e-9, 9e-9) == pytest.approx(-179.0, abs=0.3)
+
+
+def test_short_or_sparse_window_fails():
+    times, values = tone(2.44e9, 0.0, step=100e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_phasor(times, values, 2.44e9, 1e-9, 9e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_phasor(times, values, 2.44e9, 1e-9, 1.2e-9)
+
+
+def test_phase_span_unwraps_both_directions():
+    rising = [150.0, 170.0, -170.0, -150.0]
+    falling = list(reversed(rising))
+    assert measure.phase_span_deg(rising) == pytest.approx(60.0)
+    assert measure.phase_span_deg(falling) == pytest.approx(60.0)
+    assert measure.phase_span_deg([10.0, 100.0, 40.0]) == pytest.approx(90.0)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_span_deg([])
+
+
+def test_rollett_matched_attenuator_and_oscillator():
+    # A matched 6 dB pad: delta = -S12 S21, K = (1 + 1/16) / (2/4).
+    k, delta = measure.rollett(0j, 0.5 + 0j, 0.5 + 0j, 0j)
+    assert k == pytest.approx(2.125)
+    assert delta == pytest.approx(0.25)
+    # Gain both ways with reflections in phase gives K below 1.
+    k_bad, _ = measure.rollett(0.5 + 0j, 0.9 + 0j, 0.9 + 0j, 0.5 + 0j)
+    assert k_bad < 1.0
+    k_swapped, _ = measure.rollett(0.5 + 0j, 0.9 + 0j, 0.9 + 0j, 0.5 + 0j)
+    assert k_swapped == pytest.approx(k_bad)
+
+
+def test_db20():
+    assert measure.db20(0.5) == pytest.approx(-6.0206, abs=1e-3)
+    assert measure.db20(cmath.rect(2.0, 1.0)) == pytest.approx(6.0206, abs=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.db20(0.0)
+
+
+def test_decay_ratio_growing_and_dying():
+    times = [k * 1e-11 for k in range(4001)]
+    dying = [math.exp(-t / 5e-9) * math.sin(2 * math.pi * 3e9 * t) for t in times]
+    growing = [math.exp(t / 20e-9) * math.sin(2 * math.pi * 3e9 * t) for t in times]
+    assert measure.decay_ratio(times, dying, (0, 10e-9), (30e-9, 40e-9)) < 0.05
+    assert measure.decay_ratio(times, growing, (0, 10e-9), (30e-9, 40e-9)) > 1.5
+    with pytest.raises(measure.MeasureError):
+        measure.decay_ratio(times, [0.0] * len(times), (0, 10e-9), (30e-9, 40e-9))
+
+
+def test_settling_time_from_start():
+    times = [k * 1e-9 for k in range(200)]
+    values = [1.0 - math.exp(-t / 10e-9) for t in times]
+    # 2% band of the final value: t = -10 ns ln(0.02) = 39.1 ns
+    assert measure.settling_time(times, values, 1.0, 0.02, 0.0) == pytest.approx(40e-9, abs=1.01e-9)
+    assert measure.settling_time(times, values, 1.0, 0.02, 20e-9) == pytest.approx(20e-9, abs=1.01e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(times, [0.0] * 200, 1.0, 0.02, 0.0)
+
+
+def test_compression_point_interpolates_in_either_order():
+    pin = [-30.0, -20.0, -10.0, 0.0]
+    pout = [-33.0, -23.0, -13.5, -5.0]
+    # gain drops by 0.5 dB at -10 dBm and 2 dB at 0 dBm, so 1 dB falls a third of the way
+    assert measure.compression_point(pin, pout) == pytest.approx(-20.0 / 3.0, abs=0.01)
+    assert measure.compression_point(list(reversed(pin)), list(reversed(pout))) == pytest.approx(-20.0 / 3.0, abs=0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.compression_point(pin, [p - 3.0 for p in pin])
+
+
+def test_read_columns_rejects_garbled_files(tmp_path):
+    good = tmp_path / "good.dat"
+    good.write_text(" time v\n 0 1\n 1e-9 2\n")
+    assert measure.read_columns(good, 2, header=True) == [[0.0, 1.0], [1e-9, 2.0]]
+    ragged = tmp_path / "ragged.dat"
+    ragged.write_text("0 1\n1e-9\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(ragged, 2)
+    text = tmp_path / "text.dat"
+    text.write_text("0 nan?\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(text, 2)
+    empty = tmp_path / "empty.dat"
+    empty.write_text("")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(empty, 2)

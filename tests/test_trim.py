@@ -1,0 +1,147 @@
+import pytest
+
+from benches import comshift_bench
+from trim import production_trim as trim
+from trim import spice
+
+
+class Table:
+    def __init__(self, phases):
+        self.table = phases
+
+    def phases(self, codes):
+        return {code: self.table[code] for code in codes if code in self.table}
+
+
+def linear(step=6.0, mid=-40.0):
+    return {code: mid + step * (code - 16) for code in range(32)}
+
+
+def test_nearest_code_known_answer():
+    result = trim.run_trim(Table(linear()), reference=-40.0 + 6.0 * 4.4)
+    assert result.code == 20
+    assert result.residual_deg == pytest.approx(2.4)
+
+
+def test_sign_and_factor_of_two_are_caught():
+    # A target 3 codes above the middle: a swapped sign would give 13, half the slope 22.
+    result = trim.run_trim(Table(linear()), reference=-40.0 + 18.0)
+    assert result.code == 19
+    assert trim.run_trim(Table(linear(step=-6.0)), reference=-40.0 + 18.0).code == 13
+    assert trim.run_trim(Table(linear(step=3.0)), reference=-40.0 + 18.0).code == 22
+
+
+def test_phases_that_wrap_across_180():
+    phases = {code: trim.wrap_deg(170.0 + 4.0 * code) for code in range(32)}
+    result = trim.run_trim(Table(phases), reference=-178.0)
+    assert result.code == 3
+    assert result.residual_deg == pytest.approx(0.0, abs=1e-9)
+    assert trim.distance_deg(179.0, -179.0) == pytest.approx(2.0)
+
+
+def test_unequal_candidates_in_both_orders():
+    assert trim.nearest_code({4: 10.0, 5: 13.0}, reference=12.0) == 5
+    assert trim.nearest_code({5: 13.0, 4: 10.0}, reference=12.0) == 5
+    assert trim.nearest_code({4: 13.0, 5: 10.0}, reference=12.0) == 4
+    assert trim.nearest_code({5: 10.0, 4: 13.0}, reference=12.0) == 4
+
+
+def test_end_codes_with_target_halfway_between():
+    phases = linear()
+    assert trim.run_trim(Table(phases), reference=phases[0] - 2.9).code == 0
+    assert trim.run_trim(Table(phases), reference=phases[31] + 2.9).code == 31
+    half = (phases[30] + phases[31]) / 2
+    result = trim.run_trim(Table(phases), reference=half)
+    assert result.code in (30, 31)
+    assert result.residual_deg == pytest.approx(3.0)
+
+
+def test_missing_or_bad_values_fail():
+    partial = linear()
+    del partial[7]
+    with pytest.raises(trim.TrimError, match="codes \\[7\\]"):
+        trim.run_trim(Table(partial), reference=0.0)
+    with pytest.raises(trim.TrimError):
+        trim.nearest_code({1: float("nan")}, reference=0.0)
+    with pytest.raises(trim.TrimError):
+        trim.nearest_code({}, reference=0.0)
+    with pytest.raises(trim.TrimError, match="reference"):
+        trim.nearest_code({1: 0.0}, reference=None)
+
+
+def test_step_table():
+    result = trim.run_trim(Table(linear()), reference=-40.0)
+    steps = result.steps_deg()
+    assert len(steps) == 31
+    assert all(step == pytest.approx(6.0) for step in steps.values())
+
+
+def test_records_parse_and_reject_garbage():
+    text = (spice.ROOT / "tests" / "cases" / "trim_log_good.txt").read_text()
+    rows = spice.records(text, "trimpoint", 3)
+    assert rows[0] == (0.0, -61.5, -2.9)
+    assert len(rows) == 3
+    garbled = (spice.ROOT / "tests" / "cases" / "trim_log_garbled.txt").read_text()
+    with pytest.raises(spice.SpiceError, match="garbled"):
+        spice.records(garbled, "trimpoint", 3)
+
+
+def test_backend_rejects_a_code_reported_twice(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 85\n.param vdd=1.08\n.param vddhv=2.97\n")
+    backend = trim.NgspiceBackend(header, tmp_path / "cells.spice", tmp_path)
+    monkeypatch.setattr(spice, "run", lambda *args: "trimpoint 1 2 3\ntrimpoint 1 2 3\n")
+    with pytest.raises(trim.TrimError, match="twice"):
+        backend.phases([1])
+
+
+def test_trim_conditions_replace_only_temperature_and_supplies(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib models mos_ss_mismatch\n.option seed=7\n.temp 85\n.param vdd=1.08\n.param vddhv=2.97\n")
+    deck = trim.NgspiceBackend(header, tmp_path / "cells.spice", tmp_path).deck([0, 1])
+    assert ".temp 27" in deck and ".param vdd=1.2" in deck and ".param vddhv=3.3" in deck
+    assert ".option seed=7" in deck and "mos_ss_mismatch" in deck
+    assert ".temp 85" not in deck
+
+
+def test_header_without_temperature_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n.param vddhv=3.3\n")
+    with pytest.raises(spice.SpiceError):
+        spice.read_header(header)
+
+
+def test_model_backend_is_not_a_silent_pass():
+    with pytest.raises(trim.TrimError, match="not built"):
+        trim.run_trim(trim.ModelBackend(), reference=0.0)
+
+
+def decode(waves, vdd=1.2):
+    """Sample SDI on each rising SCLK edge and apply the register's rules."""
+    def points(text):
+        values = [float(v) for v in text.split()]
+        return list(zip(values[0::2], values[1::2]))
+
+    def level(wave, time):
+        value = wave[0][1]
+        for t, v in wave:
+            if t <= time:
+                value = v
+        return value
+
+    sclk, sdi, supd = (points(waves[key]) for key in ("sclk_pwl", "sdi_pwl", "supd_pwl"))
+    rises = [t for (t, v), (_, before) in zip(sclk[1:], sclk) if v > vdd / 2 and before < vdd / 2]
+    shift, trim_code = 0, 16
+    for rise in rises:
+        if level(supd, rise) > vdd / 2:
+            trim_code = shift
+        else:
+            shift = ((shift << 1) | int(level(sdi, rise) > vdd / 2)) & 31
+    return trim_code
+
+
+@pytest.mark.parametrize("code", [0, 1, 16, 19, 30, 31])
+def test_serial_load_waveforms_carry_the_code(code):
+    waves, end = comshift_bench.serial_load(code)
+    assert decode(waves) == code
+    assert end == pytest.approx(20e-9 + 6 * comshift_bench.SCLK_PERIOD)
