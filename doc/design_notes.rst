@@ -68,6 +68,12 @@ ss_cold leaves the OTA tail 38 mV of VDS and no code reaches 8.4 nH, and ff_cold
 at every code. The constant-gm bias lowers the tail current at cold, which makes ss_cold worse.
 Open. The sp rows at ss_cold and ss_hot stay pending.
 
+**The inductor compresses early.** At -20 dBm into port 1 the series LC lifts node X to 130 mV
+peak to peak and node Y to 300 mV, which drives the OTA pairs far past their linear range. The
+transient phases then sat up to 200 degrees away from the S-parameter sweep, and the compression
+point is -27.8 dBm (``p1db``, tt) against the stretch target of -10 dBm. Open. The tran bench now
+runs its tone at -40 dBm, 12 dB below compression.
+
 Trim DAC and bias
 -----------------
 
@@ -110,6 +116,11 @@ supplies up for the operating point only.
 **A 10 us ramp cannot meet a 1 us start-up limit.** Its last 10% alone takes 1 us, and every
 supply-dependent current moves by more than 2% over it. The slow ramp is 2 us, twenty times the
 fast one.
+
+**Transient and S-parameter phases differ by 7 to 19 degrees.** With the tone at -40 dBm the
+transient phases at V_VAR 0, 0.6 and 1.2 V sit 6.6, 16.3 and 18.7 degrees below the sweep at the same
+code (``tran`` and ``sp``, tt). Residual compression and the Gear integration at a 12 ps step are
+both candidates. This was not run down further, since the function rows judge the span.
 
 **One-point sweeps.** ngspice gives one frequency for ``sp lin 2`` over a 1 MHz span, and indexing
 the result fails. The trim deck sweeps three points around 2.44 GHz and takes the middle one.

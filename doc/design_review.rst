@@ -48,7 +48,7 @@ row stands in ``signoff/pending``.
        to 0.91 somewhere in 1 to 5 GHz.
      - fatal
      - The M2 branch (port 3 to port 1) is sized weaker, with S13 at most -10 dB from 1 to 5 GHz.
-     - ``circulator_sp`` (worst S13), ``sp`` (stability_k, stability_delta)
+     - ``circulator_sp`` (project row circulator_reverse), ``sp`` (stability_k, stability_delta)
    * - 6
      - A model cascade without the re-reflection at port 2 errs by 10 to 12 degrees.
      - serious
@@ -60,7 +60,7 @@ row stands in ``signoff/pending``.
      - serious
      - The ring bench ramps both supplies in both orders and prints the largest voltage across every
        thin-oxide varactor and OTA input.
-     - ``ring`` (oxide_max_v, a project figure held to 1.32 V)
+     - ``ring`` (project row oxide_voltage, held to 1.32 V)
    * - 8
      - With steps equal in current and L going as 1/I, the phase step is 8.7 degrees at code 0 and
        4.6 at code 31, so the fast die's residual reaches 6.5 degrees.
@@ -71,7 +71,7 @@ row stands in ``signoff/pending``.
      - RST_N set only TRIM, so SDO stayed unknown after reset.
      - minor
      - RST_N clears the shift register and the SDO flip-flop too.
-     - Open. The Icarus reset test is not built yet.
+     - Not yet covered. The Icarus reset test is not built yet.
    * - 10
      - A varactor bulk on its outer node simulates a device that cannot be drawn on the substrate.
      - serious
@@ -84,7 +84,7 @@ row stands in ``signoff/pending``.
      - fatal
      - Each ramped quantity is compared with the healthy operating point of the same corner and
        code, and a slow and a fast ramp run in both supply orders.
-     - ``ring`` (startup, startup_error_pct), ``bias_start`` block bench
+     - ``ring`` (startup, and the project row startup_healthy)
    * - S2
      - Varactor bulks on RF nodes short to the substrate once drawn.
      - serious
@@ -94,17 +94,21 @@ row stands in ``signoff/pending``.
      - A binary DAC gives steps equal in current, not in L. A fast die near code 0 sees steps of
        about 11.7 degrees, so up to 5.9 degrees remain after trim.
      - serious
-     - Measured first. See the ``trim`` bench's step figures and ``doc/design_notes.rst``.
-     - ``trim`` (step_max_deg), ``sp`` (trim_coverage)
+     - Open. The first cut's steps reach 24 degrees at tt (``trim``, 30 samples) and the residual is
+       7.0 degrees at ff_cold, since L also moves +52%/-34% over the codes. A DAC graded in L is the
+       planned cure.
+     - ``trim`` (project row trim_step), ``sp`` (trim_coverage)
    * - S4
      - A 15 GHz mirror pole makes the loss resistance negative, and a series resistor at port 2
        cannot mend it because the negative part grows as frequency squared.
      - serious
-     - A resistor from X to a decoupled VCM, whose loss also grows as frequency squared.
-     - ``ai_load`` (least Re(Z), 1 to 5 GHz), ``ai`` (gyrator_stability)
+     - A resistor from X to VCM latched the gyrator, because VCM has a high source impedance. The loss
+       branch is AC-coupled instead (2 pF, then rppd and a triode nMOS gated from the tail bias), so it
+       grows with the trim current. Positive from 1 to 5 GHz at tt, ss_hot and ss_cold; open at ff_cold.
+     - ``ai_load`` (project rows load_resistance_code0, _code16, _code31), ``ai`` (gyrator_stability)
    * - S5
      - SDO changed on the SCLK edge on which the next channel samples it, a hold failure between
        chained channels with clock skew.
      - serious
      - SDO comes from a flip-flop on the falling SCLK edge, cleared by RST_N.
-     - Open. The chained-register logic bench is not built yet.
+     - Not yet covered. The chained-register logic bench is not built yet.

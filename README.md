@@ -38,11 +38,51 @@ make test    # the tests that CI runs
 
 ## Results at typical
 
-Schematic figures (S), from `signoff sim signoff/comshift.toml BENCH --corner tt` on the committed
-circuits; the whole-run table of every corner is in `build/signoff/comshift/spec/table.md` after
-`make signoff`. The held trim code at typical is 15. Nothing is drawn yet, so no figure is extracted.
+Schematic figures (S). The whole-run table of every corner is left in
+`build/signoff/comshift/spec/table.md` by `make signoff`. The held trim code at typical is 15. Nothing is drawn yet, so no figure is extracted, although the
+specification asks for extracted figures on the RF rows.
 
-RESULTS_TABLE
+| Figure | Typical | Worst corner | Limit | Run |
+|---|---|---|---|---|
+| Phase tuning range at 2.44 GHz, V_VAR 0 to 1.2 V | 131.5 deg | 23.9 deg (ss_cold) | at least 90 deg | sp |
+| S31 over the tuning range | -15.0 to -11.5 dB | -32.3 dB (ss_hot) | -5 to -1 dB | sp |
+| Largest S11, 2.40 to 2.48 GHz | -8.3 dB | -8.1 dB (ss_cold) | at most -7 dB | sp |
+| Least Rollett K, 1 to 5 GHz | 3.88 | 3.67 (ff_cold) | above 1 | sp |
+| Largest \|delta\|, 1 to 5 GHz | 0.28 | 0.31 (ss_hot) | below 1 | sp |
+| Trim residual at 27 C | 1.0 deg (code 15) | 7.0 deg (ff_cold) | at most 5 deg | sp |
+| Phase sigma after trim, 30 samples | 2.73 deg | | at most 3 deg | trim |
+| Phase sigma before trim, 30 samples | 27.5 deg | | printed | trim |
+| Largest step between codes, 30 samples | 24.4 deg | | project row, 10 deg | trim |
+| Phase span in the whole-circuit transient | 143.6 deg | 20.2 deg (ss_cold) | at least 90 deg | tran |
+| Ringing after a kick, ports terminated | 0.0006 mV | 0.002 mV (ff_cold) | at most 1 mV | ring |
+| Start-up after supply ramps | 332 ns | 507 ns (ss_hot) | at most 1000 ns | ring |
+| Largest thin-oxide voltage during ramps | 1.02 V | 1.08 V (ss_cold) | 1.32 V | ring |
+| Gyrator ring-down, late over early window | 0.002 | 0.014 (ff_cold) | at most 0.5 | ai |
+| Power from both supplies | 34.5 mW | | at most 40 mW | power |
+| Input P1dB (stretch) | -27.3 dBm | | at least -10 dBm | p1db |
+| Noise figure from .noise (stretch) | 29.7 dB | | at most 20 dB | noise |
+
+Every figure is from `signoff run signoff/comshift.toml` on 2026-12-22 (the first cut), except the
+held code and the tt sweep phases, which are from `make sp` on the same circuits. The model agreement,
+logic bench and flow rows are not built yet. Every unmet row stands in `signoff/pending` with its figure.
+
+Block figures at typical, from `signoff sim signoff/comshift.toml BENCH --corner tt`:
+
+| Block | Figure | Value | Bench |
+|---|---|---|---|
+| circulator | S21, S32 at 2.44 GHz | -5.87, -5.86 dB | circulator_sp |
+| circulator | S31 (isolation), worst S13 over 1 to 5 GHz | -29.2, -11.5 dB | circulator_sp |
+| circulator | S11, S22, S33 | -10.2, -15.1, -9.9 dB | circulator_sp |
+| circulator | current from 3.3 V | 10.2 mA | circulator_sp |
+| LC load | L at code 16 | 8.40 nH | ai_load |
+| LC load | reactance at V_VAR 0, 0.6, 1.2 V | -36.3, +1.9, +36.4 ohm | ai_load |
+| LC load | least Re(Z) at port 2, 1 to 5 GHz, codes 0, 16, 31 | 4.9, 2.5, 2.2 ohm | ai_load |
+| trim DAC | tail current at codes 0, 16, 31 | 76.1, 111.9, 145.3 uA | dac_codes |
+| trim DAC | DNL | 0.0013 LSB | dac_codes |
+| bias | tail current at code 16 at -40, 27, 85 C | 79.1, 111.9, 146.8 uA | bias_temp |
+The LC load is simulated with ideal tail currents of 76, 100 and 145 uA in its bench, so its code
+labels are nominal. The DAC and bias benches load the tail output with a diode-connected nMOS
+stand-in, not the inductor.
 
 ## Layout of the repository
 
