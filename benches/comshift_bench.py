@@ -59,13 +59,13 @@ class Bench:
         backend = trim.NgspiceBackend(self.header_path, self.netlist, self.folder)
         return trim.run_trim(backend)
 
-    def deck(self, name, testbench, control, params, substitutions=None, header=None):
+    def deck(self, name, testbench, control, params, substitutions=None):
         body = (DECKS / testbench).read_text()
         for key, value in (substitutions or {}).items():
             body = body.replace(f"@{key}@", value)
         if "@" in body.split(".control")[0]:
             raise SystemExit(f"bench: unfilled placeholder in {testbench}")
-        text = spice.compose(f"comshift {name}", header or self.header, self.netlist,
+        text = spice.compose(f"comshift {name}", self.header, self.netlist,
                              body + control + f'\necho "{spice.DONE}"\n.endc\n', params)
         return spice.run(text, self.folder, name)
 
@@ -195,7 +195,7 @@ def run_tran(bench):
     held = bench.held_trim()
     _, loaded = serial_load(held.code, vdd=bench.vdd)
     window = (loaded + 300e-9, loaded + 308.2e-9)
-    # 6.3 mV from the source is -40 dBm available into 50 ohm, 12 dB below the typical compression
+    # 6.3 mV from the source is -40 dBm available into 50 ohm, 8 dB below the typical compression
     # point, where the OTA inputs at Y still see less than +/-20 mV.
     runs = tran_runs(bench, held.code, TRAN_VVAR, window[1] + 1e-9, "tran",
                      ["v(tone)", "v(rfout)", "v(t0)", "v(t1)", "v(t2)", "v(t3)", "v(t4)"], "0 0.00632")
@@ -250,7 +250,7 @@ def run_ring(bench):
         case_time = 0.0
         rows = measure.read_columns(bench.folder / f"ring_{name}.dat", 1 + len(saved))
         times = [row[0] for row in rows]
-        powered = max(start_vdd, start_hv) + 0.9 * ramp
+        powered_at = max(start_vdd, start_hv) + 0.9 * ramp
         for index in range(len(probes)):
             values = [row[1 + index] for row in rows]
             target = healthy[index]
@@ -259,12 +259,12 @@ def run_ring(bench):
             error = abs(values[-1] - target) / abs(target) * 100.0
             worst_error = max(worst_error, error)
             try:
-                settle = measure.settling_time(times, values, target, 0.02, powered)
+                settle = measure.settling_time(times, values, target, 0.02, powered_at)
             except measure.MeasureError:
                 # never inside the band: the whole window after power-up is reported, which fails the row
-                settle = times[-1] - powered
+                settle = times[-1] - powered_at
             case_time = max(case_time, settle)
-            print(f"settle_{name}_{probes[index]} = {settle * 1e9:.4g}", file=sys.stderr)
+            print(f"settling of {probes[index]} after {name}: {settle * 1e9:.4g} ns", file=sys.stderr)
         worst_time = max(worst_time, case_time)
         for gate, channel in OXIDE_PAIRS:
             g, c = 1 + len(probes) + oxide.index(gate), 1 + len(probes) + oxide.index(channel)
@@ -329,7 +329,8 @@ def run_noise(bench):
 def run_p1db(bench):
     held = bench.held_trim()
     _, loaded = serial_load(held.code, vdd=bench.vdd)
-    levels = [-30.0, -20.0, -15.0, -10.0, -6.0, -3.0, 0.0, 3.0]
+    # The lowest level sets the small-signal gain, so it sits well below the inductor's compression.
+    levels = [-50.0, -40.0, -35.0, -30.0, -25.0, -20.0, -15.0, -10.0, -6.0, -3.0, 0.0, 3.0]
     time = loaded + 150e-9
     steps, marks = ["0 0"], []
     for level in levels:

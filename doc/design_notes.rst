@@ -71,8 +71,11 @@ Open. The sp rows at ss_cold and ss_hot stay pending.
 **The inductor compresses early.** At -20 dBm into port 1 the series LC lifts node X to 130 mV
 peak to peak and node Y to 300 mV, which drives the OTA pairs far past their linear range. The
 transient phases then sat up to 200 degrees away from the S-parameter sweep, and the compression
-point is -27.8 dBm (``p1db``, tt) against the stretch target of -10 dBm. Open. The tran bench now
-runs its tone at -40 dBm, 12 dB below compression.
+point is -31.8 dBm (``p1db``, tt) against the stretch target of -10 dBm. Open. The tran bench now
+runs its tone at -40 dBm, 8 dB below compression.
+
+**The first P1dB sweep started inside compression.** It took its small-signal gain at -30 dBm,
+which is already compressed, and read -27.3 dBm. The sweep now starts at -50 dBm.
 
 Trim DAC and bias
 -----------------

@@ -59,11 +59,13 @@ specification asks for extracted figures on the RF rows.
 | Largest thin-oxide voltage during ramps | 1.02 V | 1.08 V (ss_cold) | 1.32 V | ring |
 | Gyrator ring-down, late over early window | 0.002 | 0.014 (ff_cold) | at most 0.5 | ai |
 | Power from both supplies | 34.5 mW | | at most 40 mW | power |
-| Input P1dB (stretch) | -27.3 dBm | | at least -10 dBm | p1db |
+| Input P1dB (stretch) | -31.8 dBm | | at least -10 dBm | p1db |
 | Noise figure from .noise (stretch) | 29.7 dB | | at most 20 dB | noise |
 
 Every figure is from `signoff run signoff/comshift.toml` on 2026-12-22 (the first cut), except the
-held code and the tt sweep phases, which are from `make sp` on the same circuits. The model agreement,
+P1dB, which is from `signoff sim signoff/comshift.toml p1db --corner tt` after its sweep was moved
+down to start at -50 dBm. The noise figure takes the input-referred density of ngspice's .noise; we
+have not checked that the kit's poly resistors make noise in it. The model agreement,
 logic bench and flow rows are not built yet. Every unmet row stands in `signoff/pending` with its figure.
 
 Block figures at typical, from `signoff sim signoff/comshift.toml BENCH --corner tt`:
