@@ -99,7 +99,7 @@ def run_sp(bench):
     for vvar in VVAR_POINTS:
         control += (f"alterparam vvar={vvar}\nreset\nsp lin 201 1e9 5e9\n"
                     f"wrdata sp_{vvar}.dat S_1_1 S_1_2 S_2_1 S_2_2\n")
-    bench.deck("sp", "sp_testbench.cir", control, {"code": held.code, "vvar": 0.6})
+    bench.deck("sp", "sp_testbench.cir", control, {"code": held.code, "gain": held.gain, "vvar": 0.6})
     phases = []
     for vvar in VVAR_POINTS:
         rows = sparameters(bench.folder / f"sp_{vvar}.dat")
@@ -116,6 +116,7 @@ def run_sp(bench):
     emit("phase_range_deg", measure.phase_span_deg(phases))
     emit("trim_residual_deg", held.residual_deg)
     emit("held_code", held.code)
+    emit("held_gain", held.gain)
 
 
 def run_trim(bench):
@@ -124,6 +125,7 @@ def run_trim(bench):
     emit("phase_deg", reference + trim.wrap_deg(held.phases[held.code] - reference))
     emit("phase_untrimmed_deg", reference + trim.wrap_deg(held.phases[trim.MID_CODE] - reference))
     emit("held_code", held.code)
+    emit("held_gain", held.gain)
     steps = held.steps_deg()
     emit("step_max_deg", max(abs(step) for step in steps.values()))
     emit("step_min_deg", min(abs(step) for step in steps.values()))
@@ -131,8 +133,8 @@ def run_trim(bench):
         emit(f"step_code{code}_deg", step)
 
 
-def serial_load(code, start=20e-9, vdd=1.2):
-    """PWL strings for a reset, five SDI bits MSB first and an update strobe; returns them and the end time."""
+def serial_load(code, gain, start=20e-9, vdd=1.2):
+    """PWL strings for a reset, ten SDI bits (phase code, then gain code, MSB first) and an update strobe."""
     def pwl(points):
         text, level = [], None
         for time, value in points:
@@ -146,22 +148,22 @@ def serial_load(code, start=20e-9, vdd=1.2):
 
     rstn = [(0.0, vdd), (2e-9, 0.0), (12e-9, vdd)]
     sclk, sdi, supd = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)]
-    bits = [(code >> shift) & 1 for shift in (4, 3, 2, 1, 0)]
-    for index in range(6):
+    bits = [(value >> shift) & 1 for value in (code, gain) for shift in (4, 3, 2, 1, 0)]
+    for index in range(len(bits) + 1):
         rise = start + index * SCLK_PERIOD + SCLK_PERIOD / 2
-        if index < 5:
+        if index < len(bits):
             sdi.append((rise - SCLK_PERIOD / 2, vdd * bits[index]))
         else:
             supd.append((rise - SCLK_PERIOD / 2, vdd))
         sclk.append((rise, vdd))
         sclk.append((rise + SCLK_PERIOD / 2, 0.0))
-    end = start + 6 * SCLK_PERIOD
+    end = start + (len(bits) + 1) * SCLK_PERIOD
     supd.append((end, 0.0))
     return {"sclk_pwl": pwl(sclk), "sdi_pwl": pwl(sdi), "supd_pwl": pwl(supd), "rstn_pwl": pwl(rstn)}, end
 
 
-def logic_waves(bench, held_code):
-    waves, loaded = serial_load(held_code, vdd=bench.vdd)
+def logic_waves(bench, held):
+    waves, loaded = serial_load(held.code, held.gain, vdd=bench.vdd)
     if not LOGIC_IMAGE.exists():
         raise SystemExit(f"bench: {LOGIC_IMAGE} is missing; run make rtl")
     waves["logic_image"] = str(LOGIC_IMAGE)
@@ -170,13 +172,13 @@ def logic_waves(bench, held_code):
     return waves, loaded
 
 
-def tran_runs(bench, held_code, vvar_points, stop, name, saved, amplitude_pwl):
+def tran_runs(bench, held, vvar_points, stop, name, saved, amplitude_pwl):
     """One transient a V_VAR point, each from its own operating point, with the logic loading the code.
 
     Each point is its own ngspice run of the same circuit text and seed, because the Icarus process
     behind d_cosim cannot restart at time zero after a reset. The runs go side by side, one thread each.
     """
-    waves, _ = logic_waves(bench, held_code)
+    waves, _ = logic_waves(bench, held)
     waves["amplitude_pwl"] = amplitude_pwl
     waves["vvar_pwl"] = "0 {vvar}"
 
@@ -184,7 +186,7 @@ def tran_runs(bench, held_code, vvar_points, stop, name, saved, amplitude_pwl):
         control = (f"\n.control\nset wr_singlescale\nsave {' '.join(saved)}\n"
                    f"tran {TRAN_STEP:g} {stop:.4g} 0 {TRAN_STEP:g}\nwrdata {name}_{index}.dat {' '.join(saved)}\n")
         bench.deck(f"{name}_{index}", "tran_testbench.cir", control,
-                   {"code": held_code, "vvar": vvar_points[index]}, waves)
+                   {"code": held.code, "gain": held.gain, "vvar": vvar_points[index]}, waves)
         return measure.read_columns(bench.folder / f"{name}_{index}.dat", 1 + len(saved))
 
     with ThreadPoolExecutor(max_workers=len(vvar_points)) as pool:
@@ -193,24 +195,26 @@ def tran_runs(bench, held_code, vvar_points, stop, name, saved, amplitude_pwl):
 
 def run_tran(bench):
     held = bench.held_trim()
-    _, loaded = serial_load(held.code, vdd=bench.vdd)
+    _, loaded = serial_load(held.code, held.gain, vdd=bench.vdd)
     window = (loaded + 300e-9, loaded + 308.2e-9)
     # 6.3 mV from the source is -40 dBm available into 50 ohm, 8 dB below the typical compression
     # point, where the OTA inputs at Y still see less than +/-20 mV.
-    runs = tran_runs(bench, held.code, TRAN_VVAR, window[1] + 1e-9, "tran",
-                     ["v(tone)", "v(rfout)", "v(t0)", "v(t1)", "v(t2)", "v(t3)", "v(t4)"], "0 0.00632")
+    runs = tran_runs(bench, held, TRAN_VVAR, window[1] + 1e-9, "tran",
+                     ["v(tone)", "v(rfout)"] + [f"v({bit}{k})" for bit in "tg" for k in range(5)], "0 0.00632")
     phases = []
     for vvar, rows in zip(TRAN_VVAR, runs):
         times = [row[0] for row in rows]
         phase = measure.relative_phase_deg(times, [row[1] for row in rows], [row[2] for row in rows],
                                            FREQUENCY, *window)
         loaded_code = sum(1 << k for k in range(5) if rows[-1][3 + k] > bench.vdd / 2)
-        if loaded_code != held.code:
-            raise SystemExit(f"bench: logic loaded code {loaded_code}, trim held {held.code}")
+        loaded_gain = sum(1 << k for k in range(5) if rows[-1][8 + k] > bench.vdd / 2)
+        if (loaded_code, loaded_gain) != (held.code, held.gain):
+            raise SystemExit(f"bench: logic loaded codes {loaded_code}/{loaded_gain}, trim held {held.code}/{held.gain}")
         emit(f"phase_vvar{vvar}_deg", phase)
         phases.append(phase)
     emit("phase_span_deg", measure.phase_span_deg(phases))
     emit("loaded_code", held.code)
+    emit("loaded_gain", held.gain)
 
 
 def ramp_cases():
@@ -230,7 +234,7 @@ def run_ring(bench):
     probes = ["i(vsupply)", "i(vsupplyhv)"] + [f"v({node})" for node in SETTLE_NODES]
     oxide = sorted({node for pair in OXIDE_PAIRS for node in pair})
     saved = probes + [f"v({node})" for node in oxide]
-    params = {"code": held.code, "vvar": vvar, "start_vdd": 0, "start_hv": 0, "ramp": 1e-9, "kick_at": 1,
+    params = {"code": held.code, "gain": held.gain, "vvar": vvar, "start_vdd": 0, "start_hv": 0, "ramp": 1e-9, "kick_at": 1,
               "powered": 1}
     control = "\n.control\nset wr_singlescale\n"
     control += f"op\nwrdata ring_op.dat {' '.join(saved)}\nalterparam powered=0\n"
@@ -280,6 +284,7 @@ def run_ring(bench):
     ring = max(measure.peak_to_peak(times, [row[column] for row in rows], *late) for column in (1, 2))
     emit("ring_mv", ring * 1e3)
     emit("held_code", held.code)
+    emit("held_gain", held.gain)
 
 
 def run_ai(bench):
@@ -288,7 +293,7 @@ def run_ai(bench):
     # The kick is a current pulse into the inductor node of the macro, with both ports terminated.
     control = ("\n.control\nset wr_singlescale\nsave v(xdut.x)\n"
                f"tran 2p {KICK_AT + 12e-9:g} 0 2p\nwrdata ai.dat v(xdut.x)\n")
-    bench.deck("ai", "ai_testbench.cir", control, {"code": code, "vvar": vvar, "kick_at": KICK_AT})
+    bench.deck("ai", "ai_testbench.cir", control, {"code": code, "gain": 16, "vvar": vvar, "kick_at": KICK_AT})
     rows = measure.read_columns(bench.folder / "ai.dat", 2)
     times = [row[0] for row in rows]
     values = [row[1] for row in rows]
@@ -298,9 +303,9 @@ def run_ai(bench):
 
 def run_power(bench):
     held = bench.held_trim()
-    _, loaded = serial_load(held.code, vdd=bench.vdd)
+    _, loaded = serial_load(held.code, held.gain, vdd=bench.vdd)
     start, stop = loaded + 150e-9, loaded + 170e-9
-    rows = tran_runs(bench, held.code, [0.6], stop, "power", ["i(vsupply)", "i(vsupplyhv)"], "0 0")[0]
+    rows = tran_runs(bench, held, [0.6], stop, "power", ["i(vsupply)", "i(vsupplyhv)"], "0 0")[0]
     window = [row for row in rows if start <= row[0] <= stop]
     if len(window) < 10:
         raise SystemExit("bench: too few samples in the power window")
@@ -310,13 +315,14 @@ def run_power(bench):
     emit("power_vddhv_mw", high * 1e3)
     emit("power_mw", (core + high) * 1e3)
     emit("held_code", held.code)
+    emit("held_gain", held.gain)
 
 
 def run_noise(bench):
     held = bench.held_trim()
     control = ("\n.control\noption sparse\nnoise v(rfout) vsource lin 2 2.44e9 2.45e9\n"
                "setplot noise1\nlet density = inoise_spectrum[0]\necho \"noisepoint $&density\"\n")
-    text = bench.deck("noise", "noise_testbench.cir", control, {"code": held.code, "vvar": 0.6})
+    text = bench.deck("noise", "noise_testbench.cir", control, {"code": held.code, "gain": held.gain, "vvar": 0.6})
     rows = spice.records(text, "noisepoint", 1)
     if len(rows) != 1:
         raise SystemExit("bench: no input-referred noise density")
@@ -324,11 +330,12 @@ def run_noise(bench):
     source = 4.0 * BOLTZMANN * (bench.temp + 273.15) * 50.0
     emit("nf_db", 10.0 * math.log10(density ** 2 / source))
     emit("held_code", held.code)
+    emit("held_gain", held.gain)
 
 
 def run_p1db(bench):
     held = bench.held_trim()
-    _, loaded = serial_load(held.code, vdd=bench.vdd)
+    _, loaded = serial_load(held.code, held.gain, vdd=bench.vdd)
     # The lowest level sets the small-signal gain, so it sits well below the inductor's compression.
     levels = [-50.0, -40.0, -35.0, -30.0, -25.0, -20.0, -15.0, -10.0, -6.0, -3.0, 0.0, 3.0]
     time = loaded + 150e-9
@@ -340,7 +347,7 @@ def run_p1db(bench):
         marks.append((time + 6e-9, time + 10.1e-9))
         time += 10.5e-9
         steps.append(f"{time - 0.1e-9:.4g} {amplitude:.5g}")
-    rows = tran_runs(bench, held.code, [0.6], time, "p1db", ["v(tone)", "v(rfout)"], " ".join(steps))[0]
+    rows = tran_runs(bench, held, [0.6], time, "p1db", ["v(tone)", "v(rfout)"], " ".join(steps))[0]
     times = [row[0] for row in rows]
     out = [row[2] for row in rows]
     pout = []
@@ -350,6 +357,7 @@ def run_p1db(bench):
     emit("gain_small_db", pout[0] - levels[0])
     emit("p1db_dbm", measure.compression_point(levels, pout))
     emit("held_code", held.code)
+    emit("held_gain", held.gain)
 
 
 def main(argv=None):

@@ -1,7 +1,7 @@
 * active_inductor: gyrator of two OTAs seen at x
 * Junctions on every MOS: as = ad = w*0.145u, ps = pd = w + ng*0.29u.
 
-.subckt active_inductor x vcm itail vdd vss
+.subckt active_inductor x y vcm itail vdd vss
 
 * tail reference
 * 3 units of 5u/0.5u, the OTA tails hold 32 each
@@ -10,13 +10,6 @@ xdiode itail itail vss vss sg13_lv_nmos w=15u l=0.5u ng=3 as=2.175p ad=2.175p ps
 * gyrator
 xota1 x vcm y itail vdd vss ota
 xota2 vcm y x itail vdd vss ota
-
-* negative conductance at y
-* Cancels most of the OTA1 output conductance, so the inductor loss stays low at 1 GHz.
-* Its tail scales with itail like g_o does.
-xneg1 vdd y neg vss sg13_lv_nmos w=24u l=0.13u ng=6 as=3.48p ad=3.48p ps=25.74u pd=25.74u
-xneg2 y vcm neg vss sg13_lv_nmos w=24u l=0.13u ng=6 as=3.48p ad=3.48p ps=25.74u pd=25.74u
-xneg3 neg itail vss vss sg13_lv_nmos w=30u l=0.5u ng=6 as=4.35p ad=4.35p ps=31.74u pd=31.74u
 
 * vcm decoupling
 xcvcm vcm vss cap_cmim w=36.5u l=36.5u

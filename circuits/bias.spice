@@ -1,5 +1,5 @@
 * bias: constant-gm reference, tail mirror, vcm and circulator load mirror
-.subckt bias iref ild idac itail vcm vbu vdd vddhv vss
+.subckt bias iref ild idac itail vcm vbu idacgain igain vdd vddhv vss
 
 * constant-gm reference, about 10 uA a branch
 xref1 vbu vbu vss vss sg13_lv_nmos w=9u l=4u ng=9 as=2.61p ad=2.61p ps=18.58u pd=18.58u ; nine DAC units
@@ -45,6 +45,20 @@ xtailco1 itail pcas tailocas1 vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=3.48p ad=3.4
 xtailco2 itail pcas tailocas2 vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=3.48p ad=3.48p ps=24.58u pd=24.58u
 xtailco3 itail pcas tailocas3 vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=3.48p ad=3.48p ps=24.58u pd=24.58u
 xtailco4 itail pcas tailocas4 vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=3.48p ad=3.48p ps=24.58u pd=24.58u
+
+* gain mirror 1:2, cascoded from pcas
+xgaind1 gaindcas1 idacgain vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=3.48p ad=3.48p ps=24.58u pd=24.58u
+xgaind2 gaindcas2 idacgain vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=3.48p ad=3.48p ps=24.58u pd=24.58u
+xgaincd1 idacgain pcas gaindcas1 vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=3.48p ad=3.48p ps=24.58u pd=24.58u
+xgaincd2 idacgain pcas gaindcas2 vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=3.48p ad=3.48p ps=24.58u pd=24.58u
+xgaino1 gainocas1 idacgain vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=3.48p ad=3.48p ps=24.58u pd=24.58u
+xgaino2 gainocas2 idacgain vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=3.48p ad=3.48p ps=24.58u pd=24.58u
+xgaino3 gainocas3 idacgain vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=3.48p ad=3.48p ps=24.58u pd=24.58u
+xgaino4 gainocas4 idacgain vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=3.48p ad=3.48p ps=24.58u pd=24.58u
+xgainco1 igain pcas gainocas1 vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=3.48p ad=3.48p ps=24.58u pd=24.58u
+xgainco2 igain pcas gainocas2 vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=3.48p ad=3.48p ps=24.58u pd=24.58u
+xgainco3 igain pcas gainocas3 vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=3.48p ad=3.48p ps=24.58u pd=24.58u
+xgainco4 igain pcas gainocas4 vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=3.48p ad=3.48p ps=24.58u pd=24.58u
 
 * circulator load mirror 1:5
 xhvin iref iref vss vss sg13_hv_nmos w=40u l=4u ng=4 as=11.6p ad=11.6p ps=80.58u pd=80.58u ; 0.78 V at 20 uA, long L for rout

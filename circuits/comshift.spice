@@ -1,14 +1,16 @@
 * comshift top level
-.subckt comshift rfin rfout vvar iref t0 t1 t2 t3 t4 vdd vddhv vss
+.subckt comshift rfin rfout vvar iref t0 t1 t2 t3 t4 g0 g1 g2 g3 g4 vdd vddhv vss
 
 * reflective core
 xcirculator rfin p2 rfout ild vddhv vss circulator
 xvaractor p2 x vvar vss varactor
-xinductor x vcm itail vdd vss active_inductor
+xinductor x y vcm itail vdd vss active_inductor
+xgain y vcm igain vdd vss negative_conductance
 
 * trim and bias
 xdac t0 t1 t2 t3 t4 idac vbu vdd vss trim_dac
-xbias iref ild idac itail vcm vbu vdd vddhv vss bias
+xdacgain g0 g1 g2 g3 g4 idacgain vbu vdd vss trim_dac
+xbias iref ild idac itail vcm vbu idacgain igain vdd vddhv vss bias
 
 * wire estimates, 0.1 fF/um over substrate
 * rfin, 50 um to the macro edge
@@ -27,8 +29,12 @@ xwvcm vcm vss cparasitic c=15f
 xwild ild vss cparasitic c=20f
 * idac, 30 um, DAC to bias
 xwidac idac vss cparasitic c=3f
-* vbu, 50 um, bias to DAC
-xwvbu vbu vss cparasitic c=5f
+* vbu, 80 um, bias to both DACs
+xwvbu vbu vss cparasitic c=8f
+* idacgain, 30 um, gain DAC to bias
+xwidacgain idacgain vss cparasitic c=3f
+* igain, 150 um, bias to the gain cell
+xwigain igain vss cparasitic c=15f
 * vvar, 100 um from the macro edge
 xwvvar vvar vss cparasitic c=10f
 .ends comshift

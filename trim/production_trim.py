@@ -1,4 +1,4 @@
-"""Production trim of one comshift channel: keep the code whose phase is nearest the reference."""
+"""Production trim of one comshift channel: the phase code nearest the reference, then the gain code nearest -3 dB."""
 
 import argparse
 import math
@@ -14,6 +14,9 @@ from trim import spice  # noqa: E402
 # Phase of S31 at 2.44 GHz, V_VAR 0.6 V, code 16, typical schematic at 27 C and nominal supplies.
 # Fixed once after the first cut; never recompute it from a later circuit.
 REFERENCE_DEG = -146.6
+
+# Target of the gain step: |S31| at 2.44 GHz and V_VAR 0.6 V, the middle of the -5 to -1 dB window.
+GAIN_TARGET_DB = -3.0
 
 FREQUENCY = 2.44e9
 TRIM_VVAR = 0.6
@@ -43,6 +46,9 @@ class TrimResult:
     code: int
     residual_deg: float
     phases: dict = field(default_factory=dict)
+    gain: int = MID_CODE
+    gain_error_db: float = 0.0
+    levels: dict = field(default_factory=dict)
 
     def steps_deg(self):
         """Phase step between neighbouring codes, wrapped."""
@@ -51,25 +57,45 @@ class TrimResult:
                 for previous, code in zip(codes, codes[1:])}
 
 
+def check_numbers(values, what):
+    if not values:
+        raise TrimError(f"no {what} to choose from")
+    for code, value in values.items():
+        if not isinstance(value, (int, float)) or math.isnan(value) or math.isinf(value):
+            raise TrimError(f"code {code}: {what} {value!r} is not a number")
+
+
 def nearest_code(phases, reference):
     """Code whose phase is nearest the reference; a tie keeps the code nearer the middle, then the lower."""
     if reference is None:
         raise TrimError("no reference phase is set")
-    if not phases:
-        raise TrimError("no phases to choose from")
-    for code, phase in phases.items():
-        if not isinstance(phase, (int, float)) or math.isnan(phase) or math.isinf(phase):
-            raise TrimError(f"code {code}: phase {phase!r} is not a number")
+    check_numbers(phases, "phase")
     return min(phases, key=lambda code: (distance_deg(phases[code], reference), abs(code - MID_CODE), code))
 
 
-def run_trim(backend, reference=REFERENCE_DEG, codes=CODES):
-    phases = backend.phases(codes)
-    missing = [code for code in codes if code not in phases]
+def nearest_gain(levels, target=GAIN_TARGET_DB):
+    """Gain code whose |S31| in dB is nearest the target; ties as for the phase code."""
+    if target is None:
+        raise TrimError("no gain target is set")
+    check_numbers(levels, "level")
+    return min(levels, key=lambda code: (abs(levels[code] - target), abs(code - MID_CODE), code))
+
+
+def complete(values, codes, what):
+    missing = [code for code in codes if code not in values]
     if missing:
-        raise TrimError(f"no phase for codes {missing}")
+        raise TrimError(f"no {what} for codes {missing}")
+
+
+def run_trim(backend, reference=REFERENCE_DEG, codes=CODES, target=GAIN_TARGET_DB):
+    """Phase code first with the gain code at its middle, then the gain code with the phase code held."""
+    phases = backend.phases(codes)
+    complete(phases, codes, "phase")
     code = nearest_code(phases, reference)
-    return TrimResult(code, distance_deg(phases[code], reference), phases)
+    levels = backend.levels(code, codes)
+    complete(levels, codes, "level")
+    gain = nearest_gain(levels, target)
+    return TrimResult(code, distance_deg(phases[code], reference), phases, gain, levels[gain] - target, levels)
 
 
 class NgspiceBackend:
@@ -80,41 +106,52 @@ class NgspiceBackend:
         self.netlist = Path(netlist_path)
         self.folder = Path(folder)
 
-    def deck(self, codes):
+    def deck(self, codes, swept="code", held=None):
+        """One sp point at every code of the swept parameter; the other code is held."""
         header = spice.at_conditions(self.header, temp=TRIM_TEMP, vdd=NOMINAL_VDD, vddhv=NOMINAL_VDDHV)
         body = (BENCH / "sp_testbench.cir").read_text()
         loop = " ".join(str(code) for code in codes)
+        params = {"code": MID_CODE, "gain": MID_CODE, "vvar": TRIM_VVAR}
+        if held is not None:
+            params["code" if swept == "gain" else "gain"] = held
         control = f"""
 .control
-foreach code {loop}
-  alterparam code=$code
+foreach step {loop}
+  alterparam {swept}=$step
   reset
   sp lin 3 {FREQUENCY - 10e6:g} {FREQUENCY + 10e6:g}
   let phase = 180/pi*ph(S_2_1[1])
-  let gain = db(S_2_1[1])
-  echo "trimpoint $code $&phase $&gain"
+  let level = db(S_2_1[1])
+  echo "trimpoint $step $&phase $&level"
 end
 echo "{spice.DONE}"
 .endc
 """
-        return spice.compose("comshift production trim", header, self.netlist, body + control,
-                             params={"code": MID_CODE, "vvar": TRIM_VVAR})
+        return spice.compose("comshift production trim", header, self.netlist, body + control, params=params)
+
+    def sweep(self, codes, swept, held, name):
+        text = spice.run(self.deck(codes, swept, held), self.folder, name)
+        table = {}
+        for code, phase, level in spice.records(text, "trimpoint", 3):
+            if int(code) in table:
+                raise TrimError(f"code {int(code)} reported twice")
+            table[int(code)] = (phase, level)
+        return table
 
     def phases(self, codes):
-        text = spice.run(self.deck(codes), self.folder, "trim")
-        rows = spice.records(text, "trimpoint", 3)
-        phases = {}
-        for code, phase, _gain in rows:
-            if int(code) in phases:
-                raise TrimError(f"code {int(code)} reported twice")
-            phases[int(code)] = phase
-        return phases
+        return {code: phase for code, (phase, _) in self.sweep(codes, "code", None, "trim").items()}
+
+    def levels(self, code, codes):
+        return {gain: level for gain, (_, level) in self.sweep(codes, "gain", code, "trim_gain").items()}
 
 
 class ModelBackend:
     """Trim on the real-number SystemVerilog model."""
 
     def phases(self, codes):
+        raise TrimError("the SystemVerilog model backend is not built yet")
+
+    def levels(self, code, codes):
         raise TrimError("the SystemVerilog model backend is not built yet")
 
 
@@ -138,7 +175,9 @@ def main(argv=None):
     for code, step in result.steps_deg().items():
         print(f"step_code{code}_deg = {step:.3f}")
     print(f"held_code = {result.code}")
+    print(f"held_gain = {result.gain}")
     print(f"trim_residual_deg = {result.residual_deg:.3f}")
+    print(f"gain_error_db = {result.gain_error_db:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 * macro with ports terminated and a current kick into the inductor node
-xdut rfin rfout vvar iref t0 t1 t2 t3 t4 vdd vddhv 0 comshift
+xdut rfin rfout vvar iref t0 t1 t2 t3 t4 g0 g1 g2 g3 g4 vdd vddhv 0 comshift
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -20,7 +20,7 @@ iiref 0 iref 20u
 riref iref 0 1meg
 ciref iref 0 0.5p
 
-* trim code through 1 kohm
+* phase code through 1 kohm
 vbit0 bit0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
 vbit1 bit1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vbit2 bit2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
@@ -31,3 +31,15 @@ rbit1 bit1 t1 1k
 rbit2 bit2 t2 1k
 rbit3 bit3 t3 1k
 rbit4 bit4 t4 1k
+
+* gain code through 1 kohm
+vgbit0 gbit0 0 {vdd*(floor(gain/1) - 2*floor(gain/2))}
+vgbit1 gbit1 0 {vdd*(floor(gain/2) - 2*floor(gain/4))}
+vgbit2 gbit2 0 {vdd*(floor(gain/4) - 2*floor(gain/8))}
+vgbit3 gbit3 0 {vdd*(floor(gain/8) - 2*floor(gain/16))}
+vgbit4 gbit4 0 {vdd*(floor(gain/16) - 2*floor(gain/32))}
+rgbit0 gbit0 g0 1k
+rgbit1 gbit1 g1 1k
+rgbit2 gbit2 g2 1k
+rgbit3 gbit3 g3 1k
+rgbit4 gbit4 g4 1k

@@ -1,5 +1,5 @@
 * macro with ports terminated: supply ramps, then a kick at RFIN
-xdut rfin rfout vvar iref t0 t1 t2 t3 t4 vdd vddhv 0 comshift
+xdut rfin rfout vvar iref t0 t1 t2 t3 t4 g0 g1 g2 g3 g4 vdd vddhv 0 comshift
 
 * supplies ramp in a chosen order; powered = 1 holds them up for the operating point
 vsupply vdd 0 pwl(0 {vdd*powered} {start_vdd} {vdd*powered} {start_vdd + ramp} {vdd})
@@ -18,7 +18,7 @@ iiref 0 iref pwl(0 {20u*powered} {start_hv} {20u*powered} {start_hv + ramp} 20u)
 riref iref 0 1meg
 ciref iref 0 0.5p
 
-* trim code through 1 kohm, following the core supply
+* phase code through 1 kohm, following the core supply
 vbit0 bit0 0 pwl(0 {powered*vdd*(floor(code/1) - 2*floor(code/2))} {start_vdd} {powered*vdd*(floor(code/1) - 2*floor(code/2))} {start_vdd + ramp} {vdd*(floor(code/1) - 2*floor(code/2))})
 vbit1 bit1 0 pwl(0 {powered*vdd*(floor(code/2) - 2*floor(code/4))} {start_vdd} {powered*vdd*(floor(code/2) - 2*floor(code/4))} {start_vdd + ramp} {vdd*(floor(code/2) - 2*floor(code/4))})
 vbit2 bit2 0 pwl(0 {powered*vdd*(floor(code/4) - 2*floor(code/8))} {start_vdd} {powered*vdd*(floor(code/4) - 2*floor(code/8))} {start_vdd + ramp} {vdd*(floor(code/4) - 2*floor(code/8))})
@@ -29,3 +29,15 @@ rbit1 bit1 t1 1k
 rbit2 bit2 t2 1k
 rbit3 bit3 t3 1k
 rbit4 bit4 t4 1k
+
+* gain code through 1 kohm, following the core supply
+vgbit0 gbit0 0 pwl(0 {powered*vdd*(floor(gain/1) - 2*floor(gain/2))} {start_vdd} {powered*vdd*(floor(gain/1) - 2*floor(gain/2))} {start_vdd + ramp} {vdd*(floor(gain/1) - 2*floor(gain/2))})
+vgbit1 gbit1 0 pwl(0 {powered*vdd*(floor(gain/2) - 2*floor(gain/4))} {start_vdd} {powered*vdd*(floor(gain/2) - 2*floor(gain/4))} {start_vdd + ramp} {vdd*(floor(gain/2) - 2*floor(gain/4))})
+vgbit2 gbit2 0 pwl(0 {powered*vdd*(floor(gain/4) - 2*floor(gain/8))} {start_vdd} {powered*vdd*(floor(gain/4) - 2*floor(gain/8))} {start_vdd + ramp} {vdd*(floor(gain/4) - 2*floor(gain/8))})
+vgbit3 gbit3 0 pwl(0 {powered*vdd*(floor(gain/8) - 2*floor(gain/16))} {start_vdd} {powered*vdd*(floor(gain/8) - 2*floor(gain/16))} {start_vdd + ramp} {vdd*(floor(gain/8) - 2*floor(gain/16))})
+vgbit4 gbit4 0 pwl(0 {powered*vdd*(floor(gain/16) - 2*floor(gain/32))} {start_vdd} {powered*vdd*(floor(gain/16) - 2*floor(gain/32))} {start_vdd + ramp} {vdd*(floor(gain/16) - 2*floor(gain/32))})
+rgbit0 gbit0 g0 1k
+rgbit1 gbit1 g1 1k
+rgbit2 gbit2 g2 1k
+rgbit3 gbit3 g3 1k
+rgbit4 gbit4 g4 1k

@@ -1,5 +1,5 @@
 * whole macro in transient, trim code loaded by trim_ctrl
-xdut rfin rfout vvar iref t0 t1 t2 t3 t4 vdd vddhv 0 comshift
+xdut rfin rfout vvar iref t0 t1 t2 t3 t4 g0 g1 g2 g3 g4 vdd vddhv 0 comshift
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -40,5 +40,5 @@ crstn rst_n 0 5f
 .model to_logic adc_bridge in_low=@logic_threshold@ in_high=@logic_threshold@ rise_delay=20p fall_delay=20p
 .model from_logic dac_bridge out_low=0 out_high=@logic_high@ t_rise=100p t_fall=100p input_load=1f
 alogicin [sclk sdi supd rst_n] [d_sclk d_sdi d_supd d_rstn] to_logic
-alogic [d_sclk d_sdi d_supd d_rstn] [d_t4 d_t3 d_t2 d_t1 d_t0 d_sdo] trim_logic
-alogicout [d_t4 d_t3 d_t2 d_t1 d_t0 d_sdo] [t4 t3 t2 t1 t0 sdo] from_logic
+alogic [d_sclk d_sdi d_supd d_rstn] [d_t4 d_t3 d_t2 d_t1 d_t0 d_g4 d_g3 d_g2 d_g1 d_g0 d_sdo] trim_logic
+alogicout [d_t4 d_t3 d_t2 d_t1 d_t0 d_g4 d_g3 d_g2 d_g1 d_g0 d_sdo] [t4 t3 t2 t1 t0 g4 g3 g2 g1 g0 sdo] from_logic
