@@ -11,7 +11,7 @@ from trim import production_trim as trim
 from trim import spice
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-CELLS = ["circulator", "varactor", "ota", "trim_dac", "bias"]
+CELLS = ["circulator", "varactor", "ota", "negative_conductance", "trim_dac", "bias"]
 PROBES = ["xdut.vbu", "xdut.itail", "xdut.vcm", "xdut.p2", "xdut.x", "xdut.xinductor.xota1.tail",
           "xdut.xinductor.xota2.tail", "xdut.xvaractor.centre"]
 
@@ -40,13 +40,13 @@ def header(seed):
     return "\n".join(lines) + "\n"
 
 
-def operating_point(folder, netlist, testbench, seed, name, substitutions=None, code=16):
+def operating_point(folder, netlist, testbench, seed, name, substitutions=None, code=16, gain=16):
     body = (comshift_bench.DECKS / testbench).read_text()
     for key, value in (substitutions or {}).items():
         body = body.replace(f"@{key}@", value)
     control = "\n.control\nop\n" + "".join(f'echo "probe {index} $&v({node})"\n' for index, node in enumerate(PROBES))
     control += f'echo "{spice.DONE}"\n.endc\n'
-    params = {"code": code, "vvar": 0.6, "start_vdd": 0, "start_hv": 0, "ramp": 1e-9, "kick_at": 1, "powered": 1}
+    params = {"code": code, "gain": gain, "vvar": 0.6, "start_vdd": 0, "start_hv": 0, "ramp": 1e-9, "kick_at": 1, "powered": 1}
     text = spice.compose("same draw", header(seed), netlist, body + control, params)
     log = spice.run(text, folder, name)
     return [value for _, value in spice.records(log, "probe", 2)]
@@ -70,11 +70,12 @@ def test_logic_testbench_shares_the_draw(setting):
     bench = type("Bench", (), {"vdd": 1.2})()
     if not comshift_bench.LOGIC_IMAGE.exists():
         pytest.fail(f"{comshift_bench.LOGIC_IMAGE} is missing; run make rtl")
-    waves, _ = comshift_bench.logic_waves(bench, 16)
+    held = type("Held", (), {"code": 16, "gain": 16})()
+    waves, _ = comshift_bench.logic_waves(bench, held)
     waves.update(amplitude_pwl="0 0", vvar_pwl="0 {vvar}")
-    # The logic holds every trim bit low at the operating point, so compare with code 0 there.
-    trim_deck = operating_point(folder, netlist, "sp_testbench.cir", 5, "trim_code0", code=0)
-    logic_deck = operating_point(folder, netlist, "tran_testbench.cir", 5, "tran_seed5", waves, code=0)
+    # The logic holds every code bit low at the operating point, so compare with both codes at 0 there.
+    trim_deck = operating_point(folder, netlist, "sp_testbench.cir", 5, "trim_code0", code=0, gain=0)
+    logic_deck = operating_point(folder, netlist, "tran_testbench.cir", 5, "tran_seed5", waves, code=0, gain=0)
     assert trim_deck == pytest.approx(logic_deck, rel=1e-6, abs=1e-9)
 
 

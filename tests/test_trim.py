@@ -6,11 +6,19 @@ from trim import spice
 
 
 class Table:
-    def __init__(self, phases):
+    """Phase against phase code, and |S31| in dB against gain code for each held phase code."""
+
+    def __init__(self, phases, levels=None):
         self.table = phases
+        self.level_table = levels if levels is not None else {code: -3.0 + 0.25 * (code - 16) for code in range(32)}
+        self.held = []
 
     def phases(self, codes):
         return {code: self.table[code] for code in codes if code in self.table}
+
+    def levels(self, code, codes):
+        self.held.append(code)
+        return {gain: self.level_table[gain] for gain in codes if gain in self.level_table}
 
 
 def linear(step=6.0, mid=-40.0):
@@ -117,7 +125,7 @@ def test_model_backend_is_not_a_silent_pass():
 
 
 def decode(waves, vdd=1.2):
-    """Sample SDI on each rising SCLK edge and apply the register's rules."""
+    """Sample SDI on each rising SCLK edge and apply the register's rules; returns (phase, gain)."""
     def points(text):
         values = [float(v) for v in text.split()]
         return list(zip(values[0::2], values[1::2]))
@@ -131,17 +139,74 @@ def decode(waves, vdd=1.2):
 
     sclk, sdi, supd = (points(waves[key]) for key in ("sclk_pwl", "sdi_pwl", "supd_pwl"))
     rises = [t for (t, v), (_, before) in zip(sclk[1:], sclk) if v > vdd / 2 and before < vdd / 2]
-    shift, trim_code = 0, 16
+    shift, codes = 0, (16, 16)
     for rise in rises:
         if level(supd, rise) > vdd / 2:
-            trim_code = shift
+            codes = (shift >> 5, shift & 31)
         else:
-            shift = ((shift << 1) | int(level(sdi, rise) > vdd / 2)) & 31
-    return trim_code
+            shift = ((shift << 1) | int(level(sdi, rise) > vdd / 2)) & 1023
+    return codes
 
 
-@pytest.mark.parametrize("code", [0, 1, 16, 19, 30, 31])
-def test_serial_load_waveforms_carry_the_code(code):
-    waves, end = comshift_bench.serial_load(code)
-    assert decode(waves) == code
-    assert end == pytest.approx(20e-9 + 6 * comshift_bench.SCLK_PERIOD)
+@pytest.mark.parametrize("code, gain", [(0, 31), (1, 16), (16, 0), (19, 6), (30, 1), (31, 31)])
+def test_serial_load_waveforms_carry_both_codes(code, gain):
+    waves, end = comshift_bench.serial_load(code, gain)
+    assert decode(waves) == (code, gain)
+    assert end == pytest.approx(20e-9 + 11 * comshift_bench.SCLK_PERIOD)
+
+
+def test_gain_step_known_answer_with_the_phase_code_held():
+    # |S31| rises 0.25 dB a code from -7 dB at code 0, so -3 dB is code 16; a swapped sign
+    # would pick 16 from the other end only by luck, so take a target off the middle.
+    levels = {code: -7.0 + 0.25 * code for code in range(32)}
+    backend = Table(linear(), levels)
+    result = trim.run_trim(backend, reference=-40.0 + 18.0, target=-4.0)
+    assert result.code == 19
+    assert backend.held == [19]
+    assert result.gain == 12
+    assert result.gain_error_db == pytest.approx(0.0)
+    falling = {code: -1.0 - 0.25 * code for code in range(32)}
+    assert trim.run_trim(Table(linear(), falling), reference=-40.0, target=-4.0).gain == 12
+    halved = {code: -7.0 + 0.125 * code for code in range(32)}
+    assert trim.run_trim(Table(linear(), halved), reference=-40.0, target=-4.0).gain == 24
+
+
+def test_gain_step_default_target_is_minus_three_db():
+    levels = {code: -8.0 + 0.3 * code for code in range(32)}
+    result = trim.run_trim(Table(linear(), levels), reference=-40.0)
+    assert result.gain == 17
+    assert result.gain_error_db == pytest.approx(0.1)
+
+
+def test_unequal_gain_candidates_in_both_orders():
+    assert trim.nearest_gain({4: -3.5, 5: -2.8}, target=-3.0) == 5
+    assert trim.nearest_gain({5: -2.8, 4: -3.5}, target=-3.0) == 5
+    assert trim.nearest_gain({4: -2.8, 5: -3.5}, target=-3.0) == 4
+    assert trim.nearest_gain({5: -3.5, 4: -2.8}, target=-3.0) == 4
+
+
+def test_missing_or_bad_levels_fail():
+    levels = {code: -3.0 for code in range(32)}
+    del levels[30]
+    with pytest.raises(trim.TrimError, match="level for codes \\[30\\]"):
+        trim.run_trim(Table(linear(), levels), reference=0.0)
+    with pytest.raises(trim.TrimError):
+        trim.nearest_gain({3: float("inf")})
+    with pytest.raises(trim.TrimError):
+        trim.nearest_gain({})
+
+
+def test_garbled_gain_log_fails():
+    garbled = (spice.ROOT / "tests" / "cases" / "trim_gain_log_garbled.txt").read_text()
+    with pytest.raises(spice.SpiceError, match="garbled"):
+        spice.records(garbled, "trimpoint", 3)
+    good = (spice.ROOT / "tests" / "cases" / "trim_gain_log_good.txt").read_text()
+    assert spice.records(good, "trimpoint", 3)[1] == (1.0, -146.9, -3.42)
+
+
+def test_gain_deck_holds_the_phase_code(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 85\n.param vdd=1.08\n.param vddhv=2.97\n")
+    deck = trim.NgspiceBackend(header, tmp_path / "cells.spice", tmp_path).deck([0, 1], swept="gain", held=23)
+    assert ".param code=23" in deck and ".param gain=16" in deck
+    assert "alterparam gain=$step" in deck and "alterparam code" not in deck
