@@ -21,12 +21,17 @@ FREQUENCY = 2.44e9
 VVAR_POINTS = [round(0.1 * step, 1) for step in range(13)]
 SCLK_PERIOD = 20e-9
 EDGE = 100e-12
-TRAN_STEP = 12e-12
+# Trapezoidal at 3 ps: Gear at 12 ps put the phase near resonance 14 degrees off the S-parameter
+# sweep, and halving this step moves it by less than half a degree (tran_halved).
+TRAN_STEP = 3e-12
+TRAN_METHOD = "trap"
 TRAN_VVAR = [0.0, 0.6, 1.2]
+LOAD_VVAR = [0.0, 0.6, 1.2]
 BOLTZMANN = 1.380649e-23
 
 RAMP_WINDOW = 3e-6
 KICK_AT = 2e-9
+KICK_PLACES = ["x", "p2", "rf"]
 
 # Bias nodes that must settle to their healthy operating point after a ramp.
 SETTLE_NODES = ["xdut.vbu", "xdut.itail", "xdut.vcm", "xdut.ild"]
@@ -114,9 +119,35 @@ def run_sp(bench):
         emit(f"phase_vvar{vvar}_deg", phases[-1])
         emit(f"s13_worst_vvar{vvar}_db", max(measure.db20(row[2]) for row in rows))
     emit("phase_range_deg", measure.phase_span_deg(phases))
+    emit("phase_slope_ratio", measure.slope_ratio(phases))
     emit("trim_residual_deg", held.residual_deg)
+    emit("trim_gain_error_db", held.gain_error_db)
     emit("held_code", held.code)
     emit("held_gain", held.gain)
+    load_at_held_codes(bench, held)
+
+
+def load_at_held_codes(bench, held):
+    """The LC load alone at the held codes: R and X at 2.44 GHz, and the self-resonance of node x."""
+    control = "\n.control\nset wr_singlescale\n"
+    for vvar in LOAD_VVAR:
+        control += (f"alterparam vvar={vvar}\nreset\nac lin 3 {FREQUENCY - 10e6:g} {FREQUENCY + 10e6:g}\n"
+                    f"let zload = v(p2)\nwrdata load_{vvar}.dat real(zload) imag(zload)\n")
+    control += ("alterparam vvar=0.6\nalterparam inp2=0\nalterparam inx=1\nreset\nac lin 381 0.5e9 10e9\n"
+                "wrdata load_x.dat real(v(x)) imag(v(x))\n")
+    bench.deck("load", "load_testbench.cir", control,
+               {"code": held.code, "gain": held.gain, "vvar": 0.6, "inp2": 1, "inx": 0})
+    for vvar in LOAD_VVAR:
+        rows = measure.read_columns(bench.folder / f"load_{vvar}.dat", 3)
+        middle = rows[len(rows) // 2]
+        if abs(middle[0] - FREQUENCY) > 1e6:
+            raise SystemExit("bench: load sweep missed 2.44 GHz")
+        tag = str(vvar).replace(".", "")
+        emit(f"load_r_vvar{tag}_ohm", middle[1])
+        emit(f"load_x_vvar{tag}_ohm", middle[2])
+    rows = measure.read_columns(bench.folder / "load_x.dat", 3)
+    emit("x_resonance_ghz", measure.first_fall_through_zero([row[0] for row in rows],
+                                                            [row[2] for row in rows]) / 1e9)
 
 
 def run_trim(bench):
@@ -124,6 +155,18 @@ def run_trim(bench):
     reference = trim.REFERENCE_DEG
     emit("phase_deg", reference + trim.wrap_deg(held.phases[held.code] - reference))
     emit("phase_untrimmed_deg", reference + trim.wrap_deg(held.phases[trim.MID_CODE] - reference))
+
+    # ends of the tuning range with the held codes, for an array that shares one phase code
+    control = "\n.control\n"
+    for vvar in (0.0, 1.2):
+        control += (f"alterparam vvar={vvar}\nreset\nsp lin 3 {FREQUENCY - 10e6:g} {FREQUENCY + 10e6:g}\n"
+                    f"let phase = 180/pi*ph(S_2_1[1])\necho \"endpoint {vvar} $&phase\"\n")
+    text = bench.deck("trim_ends", "sp_testbench.cir", control, {"code": held.code, "gain": held.gain, "vvar": 0.6})
+    ends = dict(spice.records(text, "endpoint", 2))
+    if sorted(ends) != [0.0, 1.2]:
+        raise SystemExit("bench: missing phase at an end of the tuning range")
+    emit("phase_vvar0_deg", reference + trim.wrap_deg(ends[0.0] - reference))
+    emit("phase_vvar12_deg", reference + trim.wrap_deg(ends[1.2] - reference))
     emit("held_code", held.code)
     emit("held_gain", held.gain)
     steps = held.steps_deg()
@@ -184,7 +227,7 @@ def tran_runs(bench, held, vvar_points, stop, name, saved, amplitude_pwl):
 
     def one(index):
         control = (f"\n.control\nset wr_singlescale\nsave {' '.join(saved)}\n"
-                   f"tran {TRAN_STEP:g} {stop:.4g} 0 {TRAN_STEP:g}\nwrdata {name}_{index}.dat {' '.join(saved)}\n")
+                   f"option method={bench.method}\ntran {bench.step:g} {stop:.4g} 0 {bench.step:g}\nwrdata {name}_{index}.dat {' '.join(saved)}\n")
         bench.deck(f"{name}_{index}", "tran_testbench.cir", control,
                    {"code": held.code, "gain": held.gain, "vvar": vvar_points[index]}, waves)
         return measure.read_columns(bench.folder / f"{name}_{index}.dat", 1 + len(saved))
@@ -197,10 +240,10 @@ def run_tran(bench):
     held = bench.held_trim()
     _, loaded = serial_load(held.code, held.gain, vdd=bench.vdd)
     window = (loaded + 300e-9, loaded + 308.2e-9)
-    # 6.3 mV from the source is -40 dBm available into 50 ohm, 8 dB below the typical compression
-    # point, where the OTA inputs at Y still see less than +/-20 mV.
+    # 2 mV of EMF is -50 dBm available into 50 ohm. The reflection gain puts more current through
+    # the gyrator for each incident volt, so -40 dBm would sit only about 4 dB below compression.
     runs = tran_runs(bench, held, TRAN_VVAR, window[1] + 1e-9, "tran",
-                     ["v(tone)", "v(rfout)"] + [f"v({bit}{k})" for bit in "tg" for k in range(5)], "0 0.00632")
+                     ["v(tone)", "v(rfout)"] + [f"v({bit}{k})" for bit in "tg" for k in range(5)], "0 0.002")
     phases = []
     for vvar, rows in zip(TRAN_VVAR, runs):
         times = [row[0] for row in rows]
@@ -244,8 +287,13 @@ def run_ring(bench):
                     f"reset\nsave {' '.join(saved)}\ntran {ramp / 200:g} {end:g} uic\n"
                     f"wrdata ring_{name}.dat {' '.join(saved)}\n")
     control += ("alterparam powered=1\nalterparam start_vdd=0\nalterparam start_hv=0\nalterparam ramp=1e-9\n"
-                f"alterparam kick_at={KICK_AT:g}\nreset\nsave v(rfout) v(xdut.x)\n"
-                f"tran 5p {KICK_AT + 30e-9:g} 0 5p\nwrdata ring_kick.dat v(rfout) v(xdut.x)\n")
+                f"alterparam kick_at={KICK_AT:g}\n")
+    # Gear at 2 ps, so a 10 GHz mode would show.
+    for place in KICK_PLACES:
+        flags = "".join(f"alterparam kick{other}={int(other == place)}\n" for other in KICK_PLACES)
+        control += (f"{flags}reset\nsave v(rfout) v(xdut.x)\n"
+                    f"tran 2p {KICK_AT + 30e-9:g} 0 2p\nwrdata ring_kick_{place}.dat v(rfout) v(xdut.x)\n")
+    params.update({f"kick{place}": 0 for place in KICK_PLACES})
     bench.deck("ring", "ring_testbench.cir", control, params)
 
     healthy = measure.read_columns(bench.folder / "ring_op.dat", 1 + len(saved))[0][1:]
@@ -278,11 +326,13 @@ def run_ring(bench):
     emit("startup_error_pct", worst_error)
     emit("oxide_max_v", worst_oxide)
 
-    rows = measure.read_columns(bench.folder / "ring_kick.dat", 3)
-    times = [row[0] for row in rows]
     late = (KICK_AT + 20e-9, KICK_AT + 30e-9)
-    ring = max(measure.peak_to_peak(times, [row[column] for row in rows], *late) for column in (1, 2))
-    emit("ring_mv", ring * 1e3)
+    for place in KICK_PLACES:
+        rows = measure.read_columns(bench.folder / f"ring_kick_{place}.dat", 3)
+        times = [row[0] for row in rows]
+        ring = max(measure.peak_to_peak(times, [row[column] for row in rows], *late) for column in (1, 2))
+        print(f"ringing after a kick at {place}: {ring * 1e3:.4g} mV", file=sys.stderr)
+        emit("ring_mv", ring * 1e3)
     emit("held_code", held.code)
     emit("held_gain", held.gain)
 
@@ -290,15 +340,24 @@ def run_ring(bench):
 def run_ai(bench):
     code = int(float(os.environ["SIGNOFF_CODE"]))
     vvar = float(os.environ["SIGNOFF_VVAR"])
-    # The kick is a current pulse into the inductor node of the macro, with both ports terminated.
-    control = ("\n.control\nset wr_singlescale\nsave v(xdut.x)\n"
-               f"tran 2p {KICK_AT + 12e-9:g} 0 2p\nwrdata ai.dat v(xdut.x)\n")
-    bench.deck("ai", "ai_testbench.cir", control, {"code": code, "gain": 16, "vvar": vvar, "kick_at": KICK_AT})
-    rows = measure.read_columns(bench.folder / "ai.dat", 2)
-    times = [row[0] for row in rows]
-    values = [row[1] for row in rows]
-    emit("decay_ratio", measure.decay_ratio(times, values, (KICK_AT + 0.2e-9, KICK_AT + 2.2e-9),
-                                            (KICK_AT + 8e-9, KICK_AT + 10e-9)))
+    # Gear at 2 ps keeps 50 points in a period of a 10 GHz mode, so such a mode would show.
+    control = "\n.control\nset wr_singlescale\n"
+    for gain in (0, 31):
+        for place in KICK_PLACES:
+            flags = " ".join(f"alterparam kick{other}={int(other == place)}\n" for other in KICK_PLACES)
+            control += (f"alterparam gain={gain}\n{flags}reset\nsave v(xdut.x)\n"
+                        f"tran 2p {KICK_AT + 12e-9:g} 0 2p\nwrdata ai_{gain}_{place}.dat v(xdut.x)\n")
+    params = {"code": code, "gain": 0, "vvar": vvar, "kick_at": KICK_AT}
+    params.update({f"kick{place}": 0 for place in KICK_PLACES})
+    bench.deck("ai", "ai_testbench.cir", control, params)
+    for gain in (0, 31):
+        for place in KICK_PLACES:
+            rows = measure.read_columns(bench.folder / f"ai_{gain}_{place}.dat", 2)
+            times = [row[0] for row in rows]
+            ratio = measure.decay_ratio(times, [row[1] for row in rows], (KICK_AT + 0.2e-9, KICK_AT + 2.2e-9),
+                                        (KICK_AT + 8e-9, KICK_AT + 10e-9))
+            print(f"decay of x after a kick at {place}, gain code {gain}: {ratio:.4g}", file=sys.stderr)
+            emit("decay_ratio", ratio)
 
 
 def run_power(bench):
@@ -365,8 +424,11 @@ def main(argv=None):
                "power": run_power, "noise": run_noise, "p1db": run_p1db}
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(benches))
+    parser.add_argument("--step", type=float, default=TRAN_STEP, help="largest time step of the tone transients")
+    parser.add_argument("--method", choices=("gear", "trap"), default=TRAN_METHOD)
     args = parser.parse_args(argv)
     bench = Bench()
+    bench.step, bench.method = args.step, args.method
     try:
         benches[args.bench](bench)
     except (spice.SpiceError, trim.TrimError, measure.MeasureError) as error:

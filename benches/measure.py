@@ -27,6 +27,28 @@ def phase_span_deg(angles):
     return max(unwrapped) - min(unwrapped)
 
 
+def slope_ratio(angles):
+    """Largest step of an evenly spaced phase sweep over its mean step; 1 is a straight law."""
+    unwrapped = unwrap_deg(angles)
+    if len(unwrapped) < 3:
+        raise MeasureError("a slope ratio needs at least three points")
+    steps = [abs(b - a) for a, b in zip(unwrapped, unwrapped[1:])]
+    mean = abs(unwrapped[-1] - unwrapped[0]) / len(steps)
+    if mean == 0.0:
+        raise MeasureError("no phase change over the sweep")
+    return max(steps) / mean
+
+
+def first_fall_through_zero(xs, values):
+    """First x where values fall from positive to zero or below, linearly interpolated."""
+    if len(xs) != len(values) or len(xs) < 2:
+        raise MeasureError("need at least two matched points")
+    for (x0, v0), (x1, v1) in zip(zip(xs, values), zip(xs[1:], values[1:])):
+        if v0 > 0.0 >= v1:
+            return x0 + (x1 - x0) * v0 / (v0 - v1)
+    raise MeasureError("no fall through zero in the sweep")
+
+
 def db20(value):
     magnitude = abs(value)
     if magnitude <= 0.0:

@@ -117,3 +117,27 @@ def test_read_columns_rejects_garbled_files(tmp_path):
     empty.write_text("")
     with pytest.raises(measure.MeasureError):
         measure.read_columns(empty, 2)
+
+
+def test_slope_ratio_of_straight_and_kinked_laws():
+    straight = [-80.0 - 10.0 * k for k in range(13)]
+    assert measure.slope_ratio(straight) == pytest.approx(1.0)
+    assert measure.slope_ratio(list(reversed(straight))) == pytest.approx(1.0)
+    # 120 degrees over 12 steps, one of them 40: ratio 4, not 2 (a factor of two in the mean)
+    kinked = [0.0, 5, 10, 15, 20, 25, 65, 70, 75, 80, 85, 90, 120.0]
+    assert measure.slope_ratio(kinked) == pytest.approx(4.0)
+    # across the wrap the unwrapped law is still straight
+    wrapped = [measure.wrap_deg(150.0 + 10.0 * k) for k in range(13)]
+    assert measure.slope_ratio(wrapped) == pytest.approx(1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.slope_ratio([10.0, 10.0, 10.0])
+
+
+def test_first_fall_through_zero_interpolates_and_ignores_rises():
+    xs = [1.0, 2.0, 3.0, 4.0, 5.0]
+    assert measure.first_fall_through_zero(xs, [-1.0, 2.0, 1.0, -3.0, 4.0]) == pytest.approx(3.25)
+    assert measure.first_fall_through_zero(xs, [3.0, 1.0, -1.0, -2.0, -3.0]) == pytest.approx(2.5)
+    with pytest.raises(measure.MeasureError):
+        measure.first_fall_through_zero(xs, [-1.0, 1.0, 2.0, 3.0, 4.0])
+    with pytest.raises(measure.MeasureError):
+        measure.first_fall_through_zero(xs, [1.0])

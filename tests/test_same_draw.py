@@ -46,7 +46,8 @@ def operating_point(folder, netlist, testbench, seed, name, substitutions=None, 
         body = body.replace(f"@{key}@", value)
     control = "\n.control\nop\n" + "".join(f'echo "probe {index} $&v({node})"\n' for index, node in enumerate(PROBES))
     control += f'echo "{spice.DONE}"\n.endc\n'
-    params = {"code": code, "gain": gain, "vvar": 0.6, "start_vdd": 0, "start_hv": 0, "ramp": 1e-9, "kick_at": 1, "powered": 1}
+    params = {"code": code, "gain": gain, "vvar": 0.6, "start_vdd": 0, "start_hv": 0, "ramp": 1e-9, "kick_at": 1, "powered": 1,
+              "kickx": 0, "kickp2": 0, "kickrf": 0}
     text = spice.compose("same draw", header(seed), netlist, body + control, params)
     log = spice.run(text, folder, name)
     return [value for _, value in spice.records(log, "probe", 2)]

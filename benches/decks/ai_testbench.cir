@@ -1,4 +1,4 @@
-* macro with ports terminated and a current kick into the inductor node
+* macro with ports terminated and a current kick into x, port 2 or RFIN
 xdut rfin rfout vvar iref t0 t1 t2 t3 t4 g0 g1 g2 g3 g4 vdd vddhv 0 comshift
 
 * supplies
@@ -10,8 +10,10 @@ rsource rfin 0 50
 rload rfout 0 50
 cnext rfout 0 100f
 
-* 50 ps, 1 mA kick into node X of the active inductor
-ikick 0 xdut.x dc 0 pulse(0 1m {kick_at} 10p 10p 30p 1)
+* 50 ps, 1 mA kicks; the parameters pick one place
+ikickx 0 xdut.x dc 0 pulse(0 {1m*kickx} {kick_at} 10p 10p 30p 1)
+ikickp2 0 xdut.p2 dc 0 pulse(0 {1m*kickp2} {kick_at} 10p 10p 30p 1)
+ikickrf 0 rfin dc 0 pulse(0 {1m*kickrf} {kick_at} 10p 10p 30p 1)
 
 * phase control and bias
 vvarsource vvar_src 0 {vvar}

@@ -1,12 +1,14 @@
-* macro with ports terminated: supply ramps, then a kick at RFIN
+* macro with ports terminated: supply ramps, then a kick at RFIN, port 2 or x
 xdut rfin rfout vvar iref t0 t1 t2 t3 t4 g0 g1 g2 g3 g4 vdd vddhv 0 comshift
 
 * supplies ramp in a chosen order; powered = 1 holds them up for the operating point
 vsupply vdd 0 pwl(0 {vdd*powered} {start_vdd} {vdd*powered} {start_vdd + ramp} {vdd})
 vsupplyhv vddhv 0 pwl(0 {vddhv*powered} {start_hv} {vddhv*powered} {start_hv + ramp} {vddhv})
 
-* 50 ps kick from 50 ohm, next stage 50 ohm with 100 fF
-vkick kick 0 dc 0 pulse(0 0.5 {kick_at} 10p 10p 30p 1)
+* 50 ps kicks, RFIN from 50 ohm, next stage 50 ohm with 100 fF
+vkick kick 0 dc 0 pulse(0 {0.5*kickrf} {kick_at} 10p 10p 30p 1)
+ikickx 0 xdut.x dc 0 pulse(0 {1m*kickx} {kick_at} 10p 10p 30p 1)
+ikickp2 0 xdut.p2 dc 0 pulse(0 {1m*kickp2} {kick_at} 10p 10p 30p 1)
 rsource kick rfin 50
 rload rfout 0 50
 cnext rfout 0 100f
