@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl sp test signoff clean
+.PHONY: all rtl sp test signoff layout clean
 
 all: rtl
 
@@ -20,6 +20,10 @@ sp: rtl
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
+
+# leaf cells of the reflective core, one GDS each in build/gds
+layout:
+	$(or $(PYTHON_EXE),python3) layout/core.py
 
 signoff: rtl
 	$(SIGNOFF) run signoff/comshift.toml

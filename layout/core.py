@@ -1,0 +1,452 @@
+"""Leaf cells of the reflective core, drawn with the kit's PCells and written to build/gds/CELL.gds."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
+sys.path += [str(KIT), str(KIT / "pycell4klayout-api" / "source" / "python")]
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+OUT = Path(__file__).resolve().parent.parent / "build" / "gds"
+GRID = 0.005
+
+# layers
+LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0), "via1": (19, 0), "m2": (10, 0),
+          "via2": (29, 0), "m3": (30, 0), "nwell": (31, 0), "tgo": (44, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0),
+          "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0)}
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
+# cut between a metal and the next: (layer, size, space, enclosure)
+CUTS = {"m1": ("via1", 0.19, 0.29, 0.06), "m2": ("via2", 0.19, 0.29, 0.06), "m3": ("via3", 0.19, 0.29, 0.06),
+        "m4": ("via4", 0.19, 0.29, 0.06), "m5": ("topvia1", 0.42, 0.42, 0.42)}
+LABEL = 25
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Block:
+    """One leaf cell: shapes in um, PCells placed one at a time, labels on metal."""
+
+    def __init__(self, layout, name):
+        self.layout, self.cell, self.name = layout, layout.create_cell(name), name
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(db.DBox(x0, y0, x1, y1))
+        return (x0, y0, x1, y1)
+
+    def cuts(self, layer, area, size, space):
+        x0, y0, x1, y1 = area
+        nx, ny = (max(1, int((span - size) / (size + space) + 1e-6) + 1) for span in (x1 - x0, y1 - y0))
+        if x1 - x0 < size - 1e-6 or y1 - y0 < size - 1e-6:
+            raise ValueError(f"{self.name}: no room for {layer} in {area}")
+        pitch = size + space
+        left = snap((x0 + x1 - (nx - 1) * pitch - size) / 2)
+        bottom = snap((y0 + y1 - (ny - 1) * pitch - size) / 2)
+        for i in range(nx):
+            for j in range(ny):
+                self.box(layer, left + i * pitch, bottom + j * pitch, left + i * pitch + size, bottom + j * pitch + size)
+
+    def via(self, lower, upper, x0, y0, x1, y1):
+        """Metal on every level from lower to upper over the area, with cut arrays between."""
+        levels = METALS[METALS.index(lower):METALS.index(upper) + 1]
+        for metal in levels:
+            self.box(metal, x0, y0, x1, y1)
+        for metal in levels[:-1]:
+            layer, size, space, margin = CUTS[metal]
+            self.cuts(layer, (x0 + margin, y0 + margin, x1 - margin, y1 - margin), size, space)
+        return (snap(x0), snap(y0), snap(x1), snap(y1))
+
+    def label(self, metal, text, x, y):
+        layer = LAYERS[metal][0]
+        self.cell.shapes(self.layout.layer(layer, LABEL)).insert(db.DText(text, snap(x), snap(y)))
+
+    def pcell(self, name, x, y, mirror=False, **parameters):
+        variant = self.layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in parameters.items()})
+        turn = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(snap(x), snap(y)))
+        self.cell.insert(db.DCellInstArray(variant.cell_index(), turn))
+        return variant, turn
+
+    def shapes_of(self, variant, turn, layer):
+        region = db.Region(variant.begin_shapes_rec(self.layout.layer(*LAYERS[layer])))
+        return sorted((turn * box.to_dtype(self.layout.dbu) for box in (poly.bbox() for poly in region.each_merged())),
+                      key=lambda box: (box.left, box.bottom))
+
+    def tap(self, kind, x0, y0, x1, y1):
+        """A substrate (ptap1) or well (ntap1) tie over the box; its Metal1 is returned."""
+        variant, turn = self.pcell(kind, x0, y0, w=f"{snap(x1 - x0):.3f}u", l=f"{snap(y1 - y0):.3f}u")
+        metal = self.shapes_of(variant, turn, "m1")[0]
+        return (metal.left, metal.bottom, metal.right, metal.top)
+
+    def ring(self, kind, x0, y0, x1, y1, width):
+        """Ties all round the box x0..x1, y0..y1, width wide, outside it: [bottom, top, left, right] Metal1."""
+        sides = [(x0 - width, y0 - width, x1 + width, y0), (x0 - width, y1, x1 + width, y1 + width),
+                 (x0 - width, y0, x0, y1), (x1, y0, x1 + width, y1)]
+        for side in sides:
+            self.tap(kind, *side)
+        # Metal1 over the whole ring, so the PCells' insets leave no notch at the corners
+        return [self.box("m1", *side) for side in sides]
+
+    def write(self):
+        OUT.mkdir(parents=True, exist_ok=True)
+        options = db.SaveLayoutOptions()
+        options.format, options.write_context_info = "GDS2", False
+        self.cell.write(str(OUT / f"{self.name}.gds"), options)
+
+
+class Mos:
+    """A multi-finger MOS PCell. Strips alternate source (even) and drain (odd) from the left."""
+
+    def __init__(self, block, kind, finger, length, fingers, x, y):
+        self.block, self.kind, self.finger, self.length = block, kind, finger, length
+        variant, turn = block.pcell(kind, x, y, w=f"{finger * fingers:.3f}u", l=f"{length:.3f}u", ng=fingers)
+        self.y0, self.y1 = snap(y), snap(y + finger)
+        self.strips = sorted({snap(box.center().x) for box in block.shapes_of(variant, turn, "m1")
+                              if box.height() > finger - 0.01})
+        self.gates = sorted({(snap(box.left), snap(box.right)) for box in block.shapes_of(variant, turn, "poly")})
+        self.left, self.right = self.strips[0] - 0.15, self.strips[-1] + 0.15
+        for centre in self.strips:
+            block.box("m1", centre - 0.13, self.y0, centre + 0.13, self.y1)
+
+    def gate(self, side="top"):
+        """Poly bar across the fingers beyond their end caps, contacted to a Metal1 bar, which is returned."""
+        out = 1 if side == "top" else -1
+        edge = self.y1 if side == "top" else self.y0
+        x0, x1 = self.gates[0][0], self.gates[-1][1]
+        if x1 - x0 < 0.4:
+            x0, x1 = (x0 + x1) / 2 - 0.2, (x0 + x1) / 2 + 0.2
+        self.block.box("poly", x0, edge + out * 0.1, x1, edge + out * 0.54)
+        centre = edge + out * 0.32
+        self.block.cuts("cont", (x0 + 0.07, centre - 0.08, x1 - 0.07, centre + 0.08), 0.16, 0.2)
+        return self.block.box("m1", x0, edge + out * 0.19, x1, edge + out * 0.45)
+
+    def drop(self, parity, y0, y1):
+        """Via1 columns from the even (source) or odd (drain) strips into Metal2 over the band y0..y1."""
+        chosen = self.strips[parity::2]
+        for centre in chosen:
+            self.block.cuts("via1", (centre - 0.1, y0 + 0.06, centre + 0.1, y1 - 0.06), 0.19, 0.29)
+        return self.block.box("m2", chosen[0] - 0.2, y0, chosen[-1] + 0.2, y1)
+
+    def tie(self, bar):
+        """Join every strip to the gate's Metal1 bar: a dummy whose terminals all sit on one net."""
+        for centre in self.strips:
+            self.block.box("m1", centre - 0.13, min(self.y0, bar[1]), centre + 0.13, max(self.y1, bar[3]))
+        self.block.box("m1", self.strips[0] - 0.13, bar[1], self.strips[-1] + 0.13, bar[3])
+
+
+def span(fingers, length):
+    """Width of a MOS PCell of so many fingers, first strip to last."""
+    return fingers * (length + 0.38) + 0.3
+
+
+class Resistor:
+    """A straight rppd or rhigh PCell along y from (x, y), its end pads on Metal1 lengthened outwards."""
+
+    def __init__(self, block, kind, width, length, x, y):
+        variant, turn = block.pcell(kind, x, y, w=f"{width:.3f}u", l=f"{length:.3f}u", b=0)
+        low, high = (box for box in block.shapes_of(variant, turn, "m1"))
+        self.low = block.box("m1", low.left, low.top - 0.8, low.right, low.top)
+        self.high = block.box("m1", high.left, high.bottom, high.right, high.bottom + 0.8)
+        self.x0, self.x1 = snap(x), snap(x + width)
+
+
+class Capacitor:
+    """A cap_cmim PCell with its lower left MIM corner at (x, y): top plate on TopMetal1, bottom on Metal5."""
+
+    def __init__(self, block, width, length, x, y):
+        block.pcell("cmim", x, y, w=f"{width:.3f}u", l=f"{length:.3f}u")
+        self.top = (snap(x + 0.19), snap(y + 0.19), snap(x + width - 0.19), snap(y + length - 0.19))
+        self.bottom = (snap(x - 0.6), snap(y - 0.6), snap(x + width + 0.6), snap(y + length + 0.6))
+
+
+def column(block, x0, x1, boxes, lower="m2", upper="m3"):
+    """A vertical wire on the upper metal over all the boxes, with cuts where it crosses each."""
+    y0, y1 = min(box[1] for box in boxes), max(box[3] for box in boxes)
+    block.box(upper, x0, y0, x1, y1)
+    for box in boxes:
+        block.via(lower, upper, max(x0, box[0]), box[1], min(x1, box[2]), box[3])
+    return (x0, y0, x1, y1)
+
+
+def row(block, x0, x1, boxes, lower="m2", upper="m3"):
+    """A horizontal wire on the upper metal across all the boxes, with cuts where it crosses each."""
+    y0, y1 = min(box[1] for box in boxes), max(box[3] for box in boxes)
+    block.box(upper, x0, y0, x1, y1)
+    return (x0, y0, x1, y1)
+
+
+# negative_conductance
+
+def negative_conductance(layout):
+    # sizes follow the schematic (circuits/negative_conductance.spice): finger width, length, fingers
+    diode = (5.0, 0.5, 3)
+    follower = (4.0, 0.13, 6)
+    feedback = (4.0, 0.13, 6)
+    sink = (5.0, 0.5, 6)
+    gap = 2.0
+
+    block = Block(layout, "negative_conductance")
+
+    # gain reference and sink
+    reference = Mos(block, "nmos", *diode, 0, 0)
+    tail = Mos(block, "nmos", *sink, reference.right + gap, 0)
+    bars = [reference.gate("top"), tail.gate("top")]
+    for centre in reference.strips[1::2]:
+        block.box("m1", centre - 0.13, reference.y1, centre + 0.13, bars[0][3])
+    igain = block.box("m1", bars[0][0], bars[0][1], bars[1][2], bars[1][3])
+    ground = block.box("m2", reference.left, 0.2, tail.right, 2.2)
+    for device in (reference, tail):
+        device.drop(0, 0.2, 2.2)
+    sunk = tail.drop(1, 2.6, 4.8)
+
+    # half pair, follower on the left
+    high = 7.2
+    follower = Mos(block, "nmos", *follower, 0, high)
+    feedback = Mos(block, "nmos", *feedback, follower.right + gap, high)
+    sources = block.box("m2", follower.left, high + 0.2, feedback.right, high + 1.8)
+    for device in (follower, feedback):
+        device.drop(0, high + 0.2, high + 1.8)
+    supply = follower.drop(1, high + 2.2, high + 3.8)
+    output = feedback.drop(1, high + 2.2, high + 3.8)
+    driven, common = follower.gate("top"), feedback.gate("top")
+    right = max(tail.right, feedback.right)
+
+    # neg: sink drain up to the pair sources
+    middle = (tail.left + tail.right) / 2
+    column(block, middle - 0.5, middle + 0.5, [sunk, sources])
+
+    # y: follower gate across to the feedback drain, in the gap
+    x0, x1 = follower.right + 0.5, follower.right + 1.3
+    block.box("m1", driven[0], driven[1], x1, driven[3])
+    pad = block.via("m1", "m3", x0, driven[1], x1, driven[1] + 0.7)
+    stub = block.box("m2", x0, high + 2.2, output[2], high + 3.2)
+    y_wire = column(block, x0, x1, [stub, pad])
+
+    # vss ring
+    ring = block.ring("ptap1", -1.5, -1.5, right + 1.5, common[3] + 1.5, 0.78)
+    block.via("m1", "m2", ground[0], ring[0][1], ground[2], ring[0][3])
+    block.box("m2", ground[0], ring[0][1], ground[2], ground[3])
+
+    block.label("m1", "vss", (ring[0][0] + ring[0][2]) / 2, (ring[0][1] + ring[0][3]) / 2)
+    block.label("m2", "vdd", (supply[0] + supply[2]) / 2, (supply[1] + supply[3]) / 2)
+    block.label("m3", "y", (y_wire[0] + y_wire[2]) / 2, (y_wire[1] + y_wire[3]) / 2)
+    block.label("m1", "vcm", (common[0] + common[2]) / 2, (common[1] + common[3]) / 2)
+    block.label("m1", "igain", (igain[0] + igain[2]) / 2, (igain[1] + igain[3]) / 2)
+    return block
+
+
+# ota
+
+def ota(layout):
+    # sizes follow the schematic (circuits/ota.spice): finger width, length, fingers in each half or instance
+    pair = (4.67, 0.13, 6)
+    mirror = (3.75, 0.13, 2)
+    tail = (5.0, 0.5, 16)
+    space = 0.8
+
+    block = Block(layout, "ota")
+
+    # tail, two instances side by side
+    sinks = [Mos(block, "nmos", *tail, 0, 0)]
+    sinks.append(Mos(block, "nmos", *tail, sinks[0].right + space, 0))
+    width = sinks[1].right
+    bias = [device.gate("bottom") for device in sinks]
+    vbn = block.box("m1", bias[0][0], bias[0][1], bias[1][2], bias[1][3])
+    ground = block.box("m2", 0, 0.2, width, 2.3)
+    tail_low = block.box("m2", 0, 2.7, width, 4.8)
+    for device in sinks:
+        device.drop(0, 0.2, 2.3)
+        device.drop(1, 2.7, 4.8)
+
+    # input pair ABBA between dummies
+    y = 7.0
+    finger = pair[0]
+    widths = [pair[2] * (pair[1] + 0.38) + 0.3] * 4 + [2 * (pair[1] + 0.38) + 0.3] * 2
+    x = (width - sum(widths) - 5 * space) / 2
+    row = []
+    for name in ["dummy", "a", "b", "b", "a", "dummy"]:
+        device = Mos(block, "nmos", finger, pair[1], 2 if name == "dummy" else pair[2], x, y)
+        device.name = name
+        row.append(device)
+        x = device.right + space
+    a, b, dummies = [d for d in row if d.name == "a"], [d for d in row if d.name == "b"], [row[0], row[-1]]
+    bands = [(y + 0.1, y + 1.4), (y + 1.7, y + 3.0), (y + 3.3, y + finger - 0.1)]
+    tail_high = block.box("m2", a[0].left, *bands[0][:1], a[1].right, bands[0][1])
+    d1_low = block.box("m2", a[0].left, bands[1][0], a[1].right, bands[1][1])
+    out_low = block.box("m2", b[0].left, bands[2][0], b[1].right, bands[2][1])
+    for device in a + b:
+        device.drop(0, *bands[0])
+    for device in a:
+        device.drop(1, *bands[1])
+    for device in b:
+        device.drop(1, *bands[2])
+
+    # gates: A to inp just above the row, B up to inn
+    gates = {id(device): device.gate("top") for device in row}
+    top = y + finger
+    inp = block.box("m2", a[0].left, top + 0.19, a[1].right, top + 0.69)
+    inn = block.box("m2", b[0].left, top + 1.09, b[1].right, top + 1.59)
+    for device in a:
+        bar = gates[id(device)]
+        block.via("m1", "m2", bar[0], inp[1], bar[2], inp[3])
+    for device in b:
+        bar = gates[id(device)]
+        block.box("m1", bar[0], bar[1], bar[2], inn[3])
+        block.via("m1", "m2", bar[0], inn[1], bar[2], inn[3])
+    for device in dummies:
+        device.tie(gates[id(device)])
+
+    # mirror ABBA between dummies, in its own well
+    y = top + 3.2
+    finger = mirror[0]
+    widths = [mirror[2] * (mirror[1] + 0.38) + 0.3] * 4 + [mirror[1] + 0.38 + 0.3] * 2
+    x = (width - sum(widths) - 5 * space) / 2
+    loads = []
+    for name in ["dummy", "a", "b", "b", "a", "dummy"]:
+        device = Mos(block, "pmos", finger, mirror[1], 1 if name == "dummy" else mirror[2], x, y)
+        device.name = name
+        loads.append(device)
+        x = device.right + space
+    la, lb = [d for d in loads if d.name == "a"], [d for d in loads if d.name == "b"]
+    bands = [(y + 0.1, y + 1.1), (y + 1.4, y + 2.35), (y + 2.65, y + finger - 0.1)]
+    out_high = block.box("m2", lb[0].left, bands[0][0], lb[1].right, bands[0][1])
+    d1_high = block.box("m2", la[0].left, bands[1][0], la[1].right, bands[1][1])
+    supply = block.box("m2", loads[0].left, bands[2][0], loads[-1].right, bands[2][1])
+    for device in loads:
+        device.drop(0, *bands[2])
+    for device in lb:
+        device.drop(1, *bands[0])
+    for device in la:
+        device.drop(1, *bands[1])
+    for device in [loads[0], loads[-1]]:
+        device.drop(1, *bands[2])
+    mirror_gates = [device.gate("bottom") for device in loads]
+    block.box("m1", mirror_gates[1][0], mirror_gates[1][1], mirror_gates[-2][2], mirror_gates[-2][3])
+    d1_gate = block.box("m2", mirror_gates[1][0], y - 0.69, mirror_gates[-2][2], y - 0.19)
+    for bar in mirror_gates[1:-1]:
+        block.via("m1", "m2", bar[0], d1_gate[1], bar[2], d1_gate[3])
+    for device, bar in zip([loads[0], loads[-1]], [mirror_gates[0], mirror_gates[-1]]):
+        device.tie(bar)
+
+    # well and its tie
+    well_top = y + finger + 2.0
+    tie = block.tap("ntap1", loads[0].left - 0.5, well_top - 1.2, loads[-1].right + 0.5, well_top - 0.2)
+    block.box("nwell", loads[0].left - 1.0, y - 1.0, loads[-1].right + 1.0, well_top + 0.3)
+    block.via("m1", "m2", supply[0], tie[1], supply[2], tie[3])
+    block.box("m2", supply[0], supply[1], supply[2], tie[3])
+
+    # vertical wires on Metal3
+    centre = width / 2
+    for device in a:
+        middle = (device.left + device.right) / 2
+        column(block, middle - 0.6, middle + 0.6, [tail_low, tail_high])
+    d1_wire = column(block, centre - 2.2, centre - 1.2, [d1_low, d1_gate, d1_high])
+    out_wire = column(block, centre + 1.2, centre + 2.2, [out_low, out_high])
+
+    # vss ring, with the pair dummies and the tail sources on it
+    ring = block.ring("ptap1", -1.5, -2.0, width + 1.5, well_top + 1.0, 0.78)
+    block.via("m1", "m2", ground[0], ring[0][1], ground[2], ring[0][3])
+    block.box("m2", ground[0], ring[0][1], ground[2], ground[3])
+    for device, side in zip(dummies, ring[2:]):
+        bar = gates[id(device)]
+        block.box("m1", min(bar[0], side[0]), bar[1], max(bar[2], side[2]), bar[3])
+
+    block.label("m1", "vss", (ring[0][0] + ring[0][2]) / 2, (ring[0][1] + ring[0][3]) / 2)
+    block.label("m2", "vdd", (supply[0] + supply[2]) / 2, (supply[1] + supply[3]) / 2)
+    block.label("m2", "inp", (inp[0] + inp[2]) / 2, (inp[1] + inp[3]) / 2)
+    block.label("m2", "inn", (inn[0] + inn[2]) / 2, (inn[1] + inn[3]) / 2)
+    block.label("m3", "out", (out_wire[0] + out_wire[2]) / 2, (out_wire[1] + out_wire[3]) / 2)
+    block.label("m1", "vbn", (vbn[0] + vbn[2]) / 2, (vbn[1] + vbn[3]) / 2)
+    return block
+
+
+# varactor
+
+def varactor(layout):
+    # sizes follow the schematic (circuits/varactor.spice)
+    pair = (5.0, 0.5, 26)
+    coupling = (44.7, 44.7)
+    fixed = (16.9, 16.9)
+    outer = (0.5, 8.5)
+    feed = (0.5, 10.0)
+    lower = (0.5, 8.5)
+    gap = 4.0
+
+    block = Block(layout, "varactor")
+    width = span(pair[2], pair[1])
+
+    # pair, mirrored about the axis x = 0, gates joined across it as centre
+    left = Mos(block, "nmos", *pair, -gap / 2 - width, 0)
+    right = Mos(block, "nmos", *pair, gap / 2, 0)
+    bars = [left.gate("top"), right.gate("top")]
+    centre_bar = block.box("m1", bars[0][0], bars[0][1], bars[1][2], bars[1][3])
+    outa_rail, outb_rail = (device.drop(0, 0.2, pair[0] - 0.2) for device in (left, right))
+    for device in (left, right):
+        device.drop(1, 0.2, pair[0] - 0.2)
+
+    # bias resistors under the pair: RA and RB outside, RC and RD on the axis
+    top = -2.0
+    ra = Resistor(block, "rhigh", *outer, left.left + 1.0, top - outer[1])
+    rb = Resistor(block, "rhigh", *outer, right.right - 1.0 - outer[0], top - outer[1])
+    rc = Resistor(block, "rhigh", *feed, -1.25, top - feed[1])
+    rd = Resistor(block, "rhigh", *lower, 0.75, top - lower[1])
+    centre = block.box("m1", rc.high[0], rc.high[1], rd.high[2], rd.high[3])
+    block.box("m1", -0.5, centre[1], 0.5, centre_bar[3])
+    for resistor, rail in ((ra, outa_rail), (rb, outb_rail)):
+        block.via("m1", "m2", *resistor.high)
+        block.box("m2", resistor.high[0], resistor.high[1], resistor.high[2], rail[3])
+
+    # vss ring round the pair and the resistors
+    bottom = top - feed[1] - 1.6
+    ring = block.ring("ptap1", left.left - 1.5, bottom, right.right + 1.5, pair[0] + 1.5, 0.78)
+    for resistor in (ra, rb, rd):
+        block.box("m1", resistor.low[0], ring[0][1], resistor.low[2], resistor.low[3])
+    vvar = block.via("m1", "m2", *rc.low)
+
+    # coupling caps left and right, fixed cap between them, all above the ring
+    base = ring[1][3] + 6.0
+    cc1 = Capacitor(block, *coupling, -fixed[0] / 2 - 3.0 - coupling[0], base)
+    cc2 = Capacitor(block, *coupling, fixed[0] / 2 + 3.0, base)
+    cfix = Capacitor(block, *fixed, -fixed[0] / 2, base)
+
+    # outa: left rail up to Cc1's bottom plate, and the fixed cap's top plate down to it
+    x0 = left.left + 0.5
+    block.via("m2", "m5", x0, outa_rail[1], x0 + 6.0, outa_rail[3])
+    block.box("m5", x0, outa_rail[1], x0 + 6.0, cc1.bottom[1])
+    block.box("m5", x0, cc1.bottom[1] - 4.5, cfix.bottom[0] - 1.5, cc1.bottom[1] - 2.5)
+    drop = block.via("m5", "tm1", cfix.bottom[0] - 4.5, cc1.bottom[1] - 4.5, cfix.bottom[0] - 1.5, cc1.bottom[1] - 2.5)
+    block.box("tm1", drop[0], drop[1], cfix.top[0] + 3.0, drop[3])
+    block.box("tm1", cfix.top[0], drop[1], cfix.top[0] + 3.0, cfix.top[1] + 3.0)
+
+    # outb: right rail up to Cc2's top plate and the fixed cap's bottom plate
+    x1 = right.right - 0.5
+    block.via("m2", "m5", x1 - 6.0, outb_rail[1], x1, outb_rail[3])
+    block.box("m5", x1 - 6.0, outb_rail[1], x1, cc2.bottom[1] - 3.0)
+    block.box("m5", cfix.bottom[2] - 3.0, cc2.bottom[1] - 5.5, x1, cc2.bottom[1] - 3.0)
+    block.box("m5", cfix.bottom[2] - 3.0, cc2.bottom[1] - 5.5, cfix.bottom[2], cfix.bottom[1])
+    rise = block.via("m5", "tm1", x1 - 3.0, cc2.bottom[1] - 5.5, x1, cc2.bottom[1] - 3.0)
+    block.box("tm1", rise[0], rise[1], rise[2], cc2.top[1] + 3.0)
+
+    block.label("m1", "vss", (ring[0][0] + ring[0][2]) / 2, (ring[0][1] + ring[0][3]) / 2)
+    block.label("m2", "vvar", (vvar[0] + vvar[2]) / 2, (vvar[1] + vvar[3]) / 2)
+    block.label("tm1", "p2", (cc1.top[0] + cc1.top[2]) / 2, (cc1.top[1] + cc1.top[3]) / 2)
+    block.label("m5", "x", cc2.bottom[2] - 0.3, (cc2.bottom[1] + cc2.bottom[3]) / 2)
+    return block
+
+
+def main():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    names = sys.argv[1:] or ["negative_conductance", "ota", "varactor"]
+    for name in names:
+        globals()[name](layout).write()
+
+
+if __name__ == "__main__":
+    main()
