@@ -440,10 +440,230 @@ def varactor(layout):
     return block
 
 
+# circulator
+
+def branch(block, x, cells, loads, feedback, ring, load, row_gap=1.0, load_gap=0.8):
+    """One ring transistor of 40 um cells with its feedback resistor, drain loads and load-gate filter.
+    Local y = 0 is the bottom of the ring cells; loads hang below, in their own well."""
+    finger, length, fingers = ring
+    pitch = span(fingers, length) + row_gap
+    found = {}
+
+    # ring cells: source band low, drain band high, gates on top
+    ring_cells = [Mos(block, "nmosHV", finger, length, fingers, x + i * pitch, 0) for i in range(cells)]
+    right = ring_cells[-1].right
+    block.box("tgo", x - 0.8, -0.8, right + 0.8, finger + 0.8)
+    found["source"] = block.box("m2", x, 0.2, right, 2.3)
+    found["drain"] = block.box("m2", x, 2.7, right, 4.8)
+    found["gate"] = block.box("m2", x, finger + 0.19, right, finger + 0.69)
+    for device in ring_cells:
+        device.drop(0, 0.2, 2.3)
+        device.drop(1, 2.7, 4.8)
+        bar = device.gate("top")
+        block.via("m1", "m2", bar[0], bar[1], bar[2], finger + 0.69)
+    found["stacks"] = [ring_cells[i].right + row_gap / 2 for i in range(cells - 1)]
+
+    # feedback resistor, drain below to gate above
+    width, size = feedback
+    rx = right + 2.0
+    resistor = Resistor(block, "rppd", width, size, rx, finger + 0.1 - size)
+    block.via("m1", "m2", *resistor.high)
+    block.box("m2", x, found["gate"][1], resistor.high[2], found["gate"][3])
+    block.via("m1", "m2", *resistor.low)
+    block.box("m2", right, 2.7, resistor.low[2], 4.8)
+    block.box("m2", resistor.low[0], resistor.low[1], resistor.low[2], 4.8)
+    found["right"] = resistor.high[2]
+
+    # loads in two rows, left aligned, gates toward the ring
+    lfinger, llength, lfingers = load
+    lpitch = span(lfingers, llength) + load_gap
+    first = -(-loads // 2)
+    counts = [first, loads - first]
+    lx = x + (right - x - (first * lpitch - load_gap)) / 2
+    rows = []
+    for n, (count, top) in enumerate(zip(counts, (-4.5, -11.5))):
+        devices = [Mos(block, "pmosHV", lfinger, llength, lfingers, lx + j * lpitch, top - lfinger) for j in range(count)]
+        y0 = top - lfinger
+        end = lx + first * lpitch - load_gap
+        rail = block.box("m2", lx, top + 0.19, end + 2.0, top + 0.69)
+        drain = block.box("m2", lx, y0 + 2.7, devices[-1].right, y0 + 4.8)
+        supply = block.box("m2", lx - 2.5, y0 + 0.2, devices[-1].right, y0 + 2.3)
+        for device in devices:
+            device.drop(0, y0 + 0.2, y0 + 2.3)
+            device.drop(1, y0 + 2.7, y0 + 4.8)
+            bar = device.gate("top")
+            block.via("m1", "m2", bar[0], bar[1], bar[2], top + 0.69)
+        rows.append((devices, rail, drain, supply))
+    end = lx + first * lpitch - load_gap
+    block.tap("ntap1", lx - 2.5, -19.0, end + 0.5, -18.0)
+    block.box("nwell", lx - 3.5, -19.8, end + 3.0, -3.3)
+    block.box("tgo", lx - 3.5, -19.8, end + 3.0, -3.3)
+
+    # drain columns from the ring cells through both load rows; the source bus keeps clear of them
+    found["columns"] = []
+    for j in (1, counts[1] - 2):
+        middle = lx + j * lpitch + (lpitch - load_gap) / 2
+        found["columns"].append(column(block, middle - 1.0, middle + 1.0, [found["drain"], rows[0][2], rows[1][2]]))
+    found["stacks"] = [middle for middle in found["stacks"]
+                       if all(middle + 0.75 < wire[0] or middle - 0.75 > wire[2] for wire in found["columns"])]
+
+    # load supply on the left, down to the well tie
+    supply_x = lx - 2.3
+    tie = block.via("m1", "m2", supply_x, -19.0, supply_x + 1.6, -18.0)
+    found["supply"] = column(block, supply_x, supply_x + 1.6, [rows[0][3], rows[1][3], tie])
+
+    # load-gate filter: RG under the right end, CG to its left
+    gate_x = end + 1.0
+    rg_width, rg_length = 1.0, 19.1
+    cg = found.setdefault("cg_size", 25.8)
+    rg = Resistor(block, "rppd", rg_width, rg_length, gate_x - rg_width / 2, -24.0 - rg_length)
+    cap = Capacitor(block, cg, cg, gate_x - rg_width / 2 - 3.0 - cg, -24.2 - cg)
+    block.via("m1", "m2", *rg.high)
+    gate_wire = column(block, gate_x - 0.3, gate_x + 0.3, [rows[0][1], rows[1][1], rg.high])
+    pad = block.via("m3", "tm1", gate_x - 2.2, -22.6, gate_x + 0.3, -20.2)
+    block.box("tm1", cap.top[2] - 3.0, pad[1], pad[2], pad[3])
+    block.box("tm1", cap.top[2] - 3.0, cap.top[3] - 1.0, cap.top[2], pad[3])
+    found["loadgate"] = gate_wire
+    found["ild"] = rg.low
+    found["cg"] = cap
+    found["left"], found["x"] = x, x
+    found["ring_right"] = right
+    return found
+
+
+def circulator(layout):
+    # sizes follow the schematic (circuits/circulator.spice)
+    ring = (5.0, 0.45, 8)
+    load = (5.0, 0.45, 4)
+    cells = {1: 7, 2: 5, 3: 6}
+    loads = {1: 24, 2: 11, 3: 15}
+    feedback = {1: (4.0, 4.07), 2: (10.0, 2.37), 3: (10.0, 1.70)}
+    source_resistor = (20.0, 5.55)
+    coupling = {1: (21.8, 21.8), 2: (81.6, 81.6), 3: (81.6, 81.6)}
+    blocking = (81.6, 81.6)
+    diode = (5.0, 0.45, 2)
+
+    block = Block(layout, "circulator")
+
+    # the three branches side by side on one source bus, RS on the left
+    rs = Resistor(block, "rppd", *source_resistor, 0, -1.0)
+    x = rs.x1 + 4.0
+    branches = {}
+    for k in (1, 2, 3):
+        branches[k] = branch(block, x, cells[k], loads[k], feedback[k], ring, load)
+        x = branches[k]["right"] + 4.0
+    width = x - 4.0
+
+    # source bus on Metal4 over the source bands
+    bus = block.box("m4", rs.x0, 0.2, branches[3]["ring_right"], 2.3)
+    block.via("m1", "m4", rs.high[0], rs.high[1], rs.high[2], rs.high[3])
+    block.box("m4", rs.x0, 0.2, rs.x1, rs.high[3])
+    for k in (1, 2, 3):
+        for middle in branches[k]["stacks"]:
+            block.via("m2", "m4", middle - 0.45, 0.2, middle + 0.45, 2.3)
+        block.box("m2", branches[k]["ring_right"], 0.2, branches[k]["ring_right"] + 1.0, 2.3)
+
+    # vss: substrate ties under the ring cells, RS to them
+    ground = block.tap("ptap1", rs.x1 + 1.0, -2.3, width, -1.5)
+    block.box("m1", rs.low[0], rs.low[1], ground[0] + 1.0, ground[3])
+
+    # ring and DC-block caps above, in columns of two halves each, because one 81.6 um MIM
+    # is over the largest MIM that the rules allow (MIM.g)
+    half = snap(math.sqrt(blocking[0] * blocking[1] / 2))
+    gap, base = 3.0, 19.0
+    x0 = -20.0
+    columns = {}
+    for n, name in enumerate(["cb1", "cf2", "cf3", "cb3"]):
+        left = x0 + n * (half + gap)
+        pair = [Capacitor(block, half, half, left, base + m * (half + gap)) for m in (0, 1)]
+        block.box("tm1", left + 5.0, pair[0].top[3] - 1.0, left + half - 5.0, pair[1].top[1] + 1.0)
+        block.box("m5", pair[0].bottom[0], pair[0].bottom[3] - 1.0, pair[0].bottom[2], pair[1].bottom[1] + 1.0)
+        columns[name] = pair
+    block.box("m5", columns["cb1"][0].bottom[2] - 1.0, columns["cb1"][0].bottom[1], columns["cf2"][0].bottom[0] + 1.0,
+              columns["cb1"][1].bottom[3])
+    cf1 = Capacitor(block, *coupling[1], x0 - 6.0 - coupling[1][0], base)
+
+    # channel between the ring cells and the caps: stacks at y 7 to 10, port3 bus on Metal4 above
+    def drain_stack(k, x):
+        wire = column(block, x, x + 3.0, [branches[k]["drain"], (x, 7.0, x + 3.0, 10.0)])
+        return block.via("m3", "tm1", x, 7.0, x + 3.0, 10.0)
+
+    def gate_stack(k, x, top="m5", high=10.0):
+        block.box("m2", x, branches[k]["gate"][1], x + 3.0, high)
+        return block.via("m2", top, x, 7.0, x + 3.0, high)
+
+    # port1: gates of M1 to the bottom plates of Cb1 and CF2
+    stack = gate_stack(1, 40.0)
+    block.box("m5", stack[0], stack[1], stack[2], base)
+
+    # drain1 across to CF1 on TopMetal1
+    stack = drain_stack(1, 27.0)
+    block.box("tm1", stack[0], stack[1], stack[2], 16.0)
+    block.box("tm1", cf1.top[0] + 4.0, 14.0, stack[2], 16.0)
+    block.box("tm1", cf1.top[0] + 4.0, 14.0, cf1.top[0] + 8.0, cf1.top[1] + 2.0)
+
+    # drain2 up to CF2's top plate, p2 to CF3's bottom plate
+    stack = drain_stack(2, 91.0)
+    block.box("tm1", stack[0], stack[1], stack[2], columns["cf2"][0].top[1] + 2.0)
+    stack = gate_stack(2, 110.0)
+    block.box("m5", stack[0], stack[1], stack[2], base)
+
+    # drain3 up to CF3's top plate, port3 to Cb3's top plate and along Metal4 to CF1's bottom plate
+    stack = drain_stack(3, 147.0)
+    block.box("tm1", stack[0], stack[1], stack[2], columns["cf3"][0].top[1] + 2.0)
+    stack = gate_stack(3, 172.0, "tm1", 13.0)
+    block.box("tm1", stack[0], stack[1], stack[2], columns["cb3"][0].top[1] + 2.0)
+    port3 = block.box("m4", cf1.bottom[0] + 4.0, 11.0, stack[2], 13.0)
+    block.via("m4", "m5", cf1.bottom[0] + 4.0, 11.0, cf1.bottom[0] + 8.0, 13.0)
+    block.box("m5", cf1.bottom[0] + 4.0, 11.0, cf1.bottom[0] + 8.0, base)
+
+    # load bias: diode on the left, ild along Metal2 to each RG, vddhv on Metal5 under the CGs
+    well = Mos(block, "pmosHV", *diode, 6.0, -40.0)
+    bar = well.gate("top")
+    for centre in well.strips[1::2]:
+        block.box("m1", centre - 0.13, well.y1, centre + 0.13, bar[3])
+    supply = well.drop(0, -39.8, -37.7)
+    reference = well.drop(1, -37.3, -35.2)
+    tie = block.tap("ntap1", 2.0, -40.0, 3.0, -35.0)
+    block.box("nwell", 0.5, -41.5, well.right + 1.5, -33.5)
+    block.box("tgo", 0.5, -41.5, well.right + 1.5, -33.5)
+    block.via("m1", "m2", tie[0], -39.8, tie[2], -37.7)
+    block.box("m2", tie[0], -39.8, supply[2], -37.7)
+    rail_low, rail_high = -55.0, -50.6
+    block.box("m2", tie[0], rail_low, tie[2] + 1.0, -37.7)
+    block.via("m2", "m5", tie[0], rail_low, tie[2] + 1.0, rail_low + 3.0)
+    ild = block.box("m2", reference[0], -44.03, branches[3]["ild"][2], -43.23)
+    block.box("m2", reference[0], reference[1], supply[2] + 1.4, reference[3])
+    block.box("m2", supply[2] + 0.4, -44.03, supply[2] + 1.4, reference[3])
+    vddhv = block.box("m5", tie[0], rail_low, branches[3]["cg"].bottom[2], rail_high)
+    for k in (1, 2, 3):
+        block.via("m1", "m2", *branches[k]["ild"])
+        wire = branches[k]["supply"]
+        block.box("m3", wire[0], rail_low, wire[2], wire[3])
+        block.via("m3", "m5", wire[0], rail_low, wire[2], rail_low + 3.0)
+
+    # ports and the nets that the benches probe
+    def middle(box):
+        return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+
+    block.label("tm1", "rfin", *middle(columns["cb1"][0].top))
+    block.label("m5", "rfout", columns["cb3"][0].bottom[2] - 0.3, middle(columns["cb3"][0].bottom)[1])
+    block.label("m5", "p2", columns["cf3"][0].bottom[2] - 0.3, middle(columns["cf3"][0].bottom)[1])
+    block.label("m2", "ild", *middle(ild))
+    block.label("m5", "vddhv", *middle(vddhv))
+    block.label("m1", "vss", *middle(ground))
+    block.label("m4", "source", *middle(bus))
+    block.label("m5", "port1", columns["cb1"][0].bottom[0] + 0.3, middle(columns["cb1"][0].bottom)[1])
+    block.label("m4", "port3", *middle(port3))
+    for k in (1, 2, 3):
+        block.label("m2", f"drain{k}", *middle(branches[k]["drain"]))
+    return block
+
+
 def main():
     layout = db.Layout()
     layout.dbu = 0.001
-    names = sys.argv[1:] or ["negative_conductance", "ota", "varactor"]
+    names = sys.argv[1:] or ["negative_conductance", "ota", "varactor", "circulator"]
     for name in names:
         globals()[name](layout).write()
 
