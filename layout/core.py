@@ -19,7 +19,7 @@ LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": 
           "via2": (29, 0), "m3": (30, 0), "nwell": (31, 0), "tgo": (44, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0),
           "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0)}
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
-# cut between a metal and the next: (layer, size, space, enclosure)
+# cut above each metal: layer, size, space, enclosure
 CUTS = {"m1": ("via1", 0.19, 0.29, 0.06), "m2": ("via2", 0.19, 0.29, 0.06), "m3": ("via3", 0.19, 0.29, 0.06),
         "m4": ("via4", 0.19, 0.29, 0.06), "m5": ("topvia1", 0.42, 0.42, 0.42)}
 LABEL = 25
@@ -67,9 +67,9 @@ class Block:
         layer = LAYERS[metal][0]
         self.cell.shapes(self.layout.layer(layer, LABEL)).insert(db.DText(text, snap(x), snap(y)))
 
-    def pcell(self, name, x, y, mirror=False, **parameters):
+    def pcell(self, name, x, y, **parameters):
         variant = self.layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in parameters.items()})
-        turn = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(snap(x), snap(y)))
+        turn = db.DTrans(db.DVector(snap(x), snap(y)))
         self.cell.insert(db.DCellInstArray(variant.cell_index(), turn))
         return variant, turn
 
@@ -90,7 +90,7 @@ class Block:
                  (x0 - width, y0, x0, y1), (x1, y0, x1 + width, y1)]
         for side in sides:
             self.tap(kind, *side)
-        # Metal1 over the whole ring, so the PCells' insets leave no notch at the corners
+        # The PCells inset their Metal1, which leaves notches at the corners unless it is drawn over.
         return [self.box("m1", *side) for side in sides]
 
     def write(self):
@@ -103,15 +103,16 @@ class Block:
 class Mos:
     """A multi-finger MOS PCell. Strips alternate source (even) and drain (odd) from the left."""
 
-    def __init__(self, block, kind, finger, length, fingers, x, y):
-        self.block, self.kind, self.finger, self.length = block, kind, finger, length
+    def __init__(self, block, kind, finger, length, fingers, x, y, wide=True):
+        self.block, self.kind, self.finger, self.length, self.wide = block, kind, finger, length, wide
         variant, turn = block.pcell(kind, x, y, w=f"{finger * fingers:.3f}u", l=f"{length:.3f}u", ng=fingers)
         self.y0, self.y1 = snap(y), snap(y + finger)
         self.strips = sorted({snap(box.center().x) for box in block.shapes_of(variant, turn, "m1")
                               if box.height() > finger - 0.01})
         self.gates = sorted({(snap(box.left), snap(box.right)) for box in block.shapes_of(variant, turn, "poly")})
         self.left, self.right = self.strips[0] - 0.15, self.strips[-1] + 0.15
-        for centre in self.strips:
+        # On sensitive nodes the strips are widened only under their vias, to keep side coupling low.
+        for centre in self.strips if wide else []:
             block.box("m1", centre - 0.13, self.y0, centre + 0.13, self.y1)
 
     def gate(self, side="top"):
@@ -130,6 +131,8 @@ class Mos:
         """Via1 columns from the even (source) or odd (drain) strips into Metal2 over the band y0..y1."""
         chosen = self.strips[parity::2]
         for centre in chosen:
+            if not self.wide:
+                self.block.box("m1", centre - 0.13, y0, centre + 0.13, y1)
             self.block.cuts("via1", (centre - 0.1, y0 + 0.06, centre + 0.1, y1 - 0.06), 0.19, 0.29)
         return self.block.box("m2", chosen[0] - 0.2, y0, chosen[-1] + 0.2, y1)
 
@@ -138,6 +141,12 @@ class Mos:
         for centre in self.strips:
             self.block.box("m1", centre - 0.13, min(self.y0, bar[1]), centre + 0.13, max(self.y1, bar[3]))
         self.block.box("m1", self.strips[0] - 0.13, bar[1], self.strips[-1] + 0.13, bar[3])
+
+
+def onto_bar(block, x0, x1, bar):
+    """One row of Via1 from a Metal1 gate bar into a Metal2 rail that crosses it, over x0..x1."""
+    middle = (bar[1] + bar[3]) / 2
+    block.cuts("via1", (x0 + 0.06, middle - 0.095, x1 - 0.06, middle + 0.095), 0.19, 0.29)
 
 
 def span(fingers, length):
@@ -174,17 +183,10 @@ def column(block, x0, x1, boxes, lower="m2", upper="m3"):
     return (x0, y0, x1, y1)
 
 
-def row(block, x0, x1, boxes, lower="m2", upper="m3"):
-    """A horizontal wire on the upper metal across all the boxes, with cuts where it crosses each."""
-    y0, y1 = min(box[1] for box in boxes), max(box[3] for box in boxes)
-    block.box(upper, x0, y0, x1, y1)
-    return (x0, y0, x1, y1)
-
-
 # negative_conductance
 
 def negative_conductance(layout):
-    # sizes follow the schematic (circuits/negative_conductance.spice): finger width, length, fingers
+    # sizes follow the schematic: finger width, length, fingers
     diode = (5.0, 0.5, 3)
     follower = (4.0, 0.13, 6)
     feedback = (4.0, 0.13, 6)
@@ -205,27 +207,27 @@ def negative_conductance(layout):
         device.drop(0, 0.2, 2.2)
     sunk = tail.drop(1, 2.6, 4.8)
 
-    # half pair, follower on the left
+    # half pair on narrow rails
     high = 7.2
-    follower = Mos(block, "nmos", *follower, 0, high)
-    feedback = Mos(block, "nmos", *feedback, follower.right + gap, high)
-    sources = block.box("m2", follower.left, high + 0.2, feedback.right, high + 1.8)
+    follower = Mos(block, "nmos", *follower, 0, high, wide=False)
+    feedback = Mos(block, "nmos", *feedback, follower.right + gap, high, wide=False)
+    sources = block.box("m2", follower.left, high + 0.2, feedback.right, high + 1.0)
     for device in (follower, feedback):
-        device.drop(0, high + 0.2, high + 1.8)
-    supply = follower.drop(1, high + 2.2, high + 3.8)
-    output = feedback.drop(1, high + 2.2, high + 3.8)
+        device.drop(0, high + 0.2, high + 1.0)
+    supply = follower.drop(1, high + 2.6, high + 3.8)
+    output = feedback.drop(1, high + 2.6, high + 3.0)
     driven, common = follower.gate("top"), feedback.gate("top")
     right = max(tail.right, feedback.right)
 
-    # neg: sink drain up to the pair sources
+    # neg
     middle = (tail.left + tail.right) / 2
-    column(block, middle - 0.5, middle + 0.5, [sunk, sources])
+    column(block, middle - 0.25, middle + 0.25, [sunk, sources])
 
-    # y: follower gate across to the feedback drain, in the gap
-    x0, x1 = follower.right + 0.5, follower.right + 1.3
+    # y, in the gap
+    x0, x1 = follower.right + 0.7, follower.right + 1.15
     block.box("m1", driven[0], driven[1], x1, driven[3])
     pad = block.via("m1", "m3", x0, driven[1], x1, driven[1] + 0.7)
-    stub = block.box("m2", x0, high + 2.2, output[2], high + 3.2)
+    stub = block.box("m2", x0, output[1], output[2], output[3])
     y_wire = column(block, x0, x1, [stub, pad])
 
     # vss ring
@@ -244,7 +246,7 @@ def negative_conductance(layout):
 # ota
 
 def ota(layout):
-    # sizes follow the schematic (circuits/ota.spice): finger width, length, fingers in each half or instance
+    # sizes follow the schematic: finger width, length, fingers in each half or instance
     pair = (4.67, 0.13, 6)
     mirror = (3.75, 0.13, 2)
     tail = (5.0, 0.5, 16)
@@ -252,7 +254,7 @@ def ota(layout):
 
     block = Block(layout, "ota")
 
-    # tail, two instances side by side
+    # tail
     sinks = [Mos(block, "nmos", *tail, 0, 0)]
     sinks.append(Mos(block, "nmos", *tail, sinks[0].right + space, 0))
     width = sinks[1].right
@@ -264,19 +266,20 @@ def ota(layout):
         device.drop(0, 0.2, 2.3)
         device.drop(1, 2.7, 4.8)
 
-    # input pair ABBA between dummies
+    # input pair, ABBA between dummies
+    # d1 and out load the gyrator, so their rails are narrow and kept apart from the others.
     y = 7.0
     finger = pair[0]
-    widths = [pair[2] * (pair[1] + 0.38) + 0.3] * 4 + [2 * (pair[1] + 0.38) + 0.3] * 2
+    widths = [span(pair[2], pair[1])] * 4 + [span(2, pair[1])] * 2
     x = (width - sum(widths) - 5 * space) / 2
     row = []
     for name in ["dummy", "a", "b", "b", "a", "dummy"]:
-        device = Mos(block, "nmos", finger, pair[1], 2 if name == "dummy" else pair[2], x, y)
+        device = Mos(block, "nmos", finger, pair[1], 2 if name == "dummy" else pair[2], x, y, wide=False)
         device.name = name
         row.append(device)
         x = device.right + space
     a, b, dummies = [d for d in row if d.name == "a"], [d for d in row if d.name == "b"], [row[0], row[-1]]
-    bands = [(y + 0.1, y + 1.4), (y + 1.7, y + 3.0), (y + 3.3, y + finger - 0.1)]
+    bands = [(y + 0.1, y + 0.9), (y + 2.0, y + 2.4), (y + 3.75, y + 4.15)]
     tail_high = block.box("m2", a[0].left, *bands[0][:1], a[1].right, bands[0][1])
     d1_low = block.box("m2", a[0].left, bands[1][0], a[1].right, bands[1][1])
     out_low = block.box("m2", b[0].left, bands[2][0], b[1].right, bands[2][1])
@@ -287,34 +290,35 @@ def ota(layout):
     for device in b:
         device.drop(1, *bands[2])
 
-    # gates: A to inp just above the row, B up to inn
+    # gates, inp below inn
     gates = {id(device): device.gate("top") for device in row}
     top = y + finger
-    inp = block.box("m2", a[0].left, top + 0.19, a[1].right, top + 0.69)
-    inn = block.box("m2", b[0].left, top + 1.09, b[1].right, top + 1.59)
+    inp = block.box("m2", a[0].left, top + 0.16, a[1].right, top + 0.48)
+    inn = block.box("m2", b[0].left, top + 0.9, b[1].right, top + 1.22)
     for device in a:
         bar = gates[id(device)]
-        block.via("m1", "m2", bar[0], inp[1], bar[2], inp[3])
+        onto_bar(block, bar[0], bar[2], bar)
     for device in b:
         bar = gates[id(device)]
-        block.box("m1", bar[0], bar[1], bar[2], inn[3])
-        block.via("m1", "m2", bar[0], inn[1], bar[2], inn[3])
+        middle = (bar[0] + bar[2]) / 2
+        block.box("m1", middle - 0.2, bar[1], middle + 0.2, inn[3])
+        block.cuts("via1", (middle - 0.1, inn[1] + 0.06, middle + 0.1, inn[3] - 0.06), 0.19, 0.29)
     for device in dummies:
         device.tie(gates[id(device)])
 
-    # mirror ABBA between dummies, in its own well
+    # mirror, ABBA between dummies
     y = top + 3.2
     finger = mirror[0]
-    widths = [mirror[2] * (mirror[1] + 0.38) + 0.3] * 4 + [mirror[1] + 0.38 + 0.3] * 2
+    widths = [span(mirror[2], mirror[1])] * 4 + [span(1, mirror[1])] * 2
     x = (width - sum(widths) - 5 * space) / 2
     loads = []
     for name in ["dummy", "a", "b", "b", "a", "dummy"]:
-        device = Mos(block, "pmos", finger, mirror[1], 1 if name == "dummy" else mirror[2], x, y)
+        device = Mos(block, "pmos", finger, mirror[1], 1 if name == "dummy" else mirror[2], x, y, wide=False)
         device.name = name
         loads.append(device)
         x = device.right + space
     la, lb = [d for d in loads if d.name == "a"], [d for d in loads if d.name == "b"]
-    bands = [(y + 0.1, y + 1.1), (y + 1.4, y + 2.35), (y + 2.65, y + finger - 0.1)]
+    bands = [(y + 0.3, y + 0.7), (y + 1.6, y + 2.0), (y + 2.9, y + finger - 0.1)]
     out_high = block.box("m2", lb[0].left, bands[0][0], lb[1].right, bands[0][1])
     d1_high = block.box("m2", la[0].left, bands[1][0], la[1].right, bands[1][1])
     supply = block.box("m2", loads[0].left, bands[2][0], loads[-1].right, bands[2][1])
@@ -328,9 +332,9 @@ def ota(layout):
         device.drop(1, *bands[2])
     mirror_gates = [device.gate("bottom") for device in loads]
     block.box("m1", mirror_gates[1][0], mirror_gates[1][1], mirror_gates[-2][2], mirror_gates[-2][3])
-    d1_gate = block.box("m2", mirror_gates[1][0], y - 0.69, mirror_gates[-2][2], y - 0.19)
+    d1_gate = block.box("m2", mirror_gates[1][0], y - 0.48, mirror_gates[-2][2], y - 0.16)
     for bar in mirror_gates[1:-1]:
-        block.via("m1", "m2", bar[0], d1_gate[1], bar[2], d1_gate[3])
+        onto_bar(block, bar[0], bar[2], bar)
     for device, bar in zip([loads[0], loads[-1]], [mirror_gates[0], mirror_gates[-1]]):
         device.tie(bar)
 
@@ -341,15 +345,15 @@ def ota(layout):
     block.via("m1", "m2", supply[0], tie[1], supply[2], tie[3])
     block.box("m2", supply[0], supply[1], supply[2], tie[3])
 
-    # vertical wires on Metal3
+    # tail, d1 and out on Metal3
     centre = width / 2
     for device in a:
         middle = (device.left + device.right) / 2
         column(block, middle - 0.6, middle + 0.6, [tail_low, tail_high])
-    d1_wire = column(block, centre - 2.2, centre - 1.2, [d1_low, d1_gate, d1_high])
-    out_wire = column(block, centre + 1.2, centre + 2.2, [out_low, out_high])
+    d1_wire = column(block, centre - 1.4, centre - 1.0, [d1_low, d1_gate, d1_high])
+    out_wire = column(block, centre + 1.0, centre + 1.4, [out_low, out_high])
 
-    # vss ring, with the pair dummies and the tail sources on it
+    # vss ring and dummies
     ring = block.ring("ptap1", -1.5, -2.0, width + 1.5, well_top + 1.0, 0.78)
     block.via("m1", "m2", ground[0], ring[0][1], ground[2], ring[0][3])
     block.box("m2", ground[0], ring[0][1], ground[2], ground[3])
@@ -369,7 +373,7 @@ def ota(layout):
 # varactor
 
 def varactor(layout):
-    # sizes follow the schematic (circuits/varactor.spice)
+    # sizes follow the schematic
     pair = (5.0, 0.5, 26)
     coupling = (44.7, 44.7)
     fixed = (16.9, 16.9)
@@ -381,7 +385,7 @@ def varactor(layout):
     block = Block(layout, "varactor")
     width = span(pair[2], pair[1])
 
-    # pair, mirrored about the axis x = 0, gates joined across it as centre
+    # pair mirrored about x = 0
     left = Mos(block, "nmos", *pair, -gap / 2 - width, 0)
     right = Mos(block, "nmos", *pair, gap / 2, 0)
     bars = [left.gate("top"), right.gate("top")]
@@ -390,7 +394,7 @@ def varactor(layout):
     for device in (left, right):
         device.drop(1, 0.2, pair[0] - 0.2)
 
-    # bias resistors under the pair: RA and RB outside, RC and RD on the axis
+    # bias resistors
     top = -2.0
     ra = Resistor(block, "rhigh", *outer, left.left + 1.0, top - outer[1])
     rb = Resistor(block, "rhigh", *outer, right.right - 1.0 - outer[0], top - outer[1])
@@ -402,20 +406,20 @@ def varactor(layout):
         block.via("m1", "m2", *resistor.high)
         block.box("m2", resistor.high[0], resistor.high[1], resistor.high[2], rail[3])
 
-    # vss ring round the pair and the resistors
+    # vss ring
     bottom = top - feed[1] - 1.6
     ring = block.ring("ptap1", left.left - 1.5, bottom, right.right + 1.5, pair[0] + 1.5, 0.78)
     for resistor in (ra, rb, rd):
         block.box("m1", resistor.low[0], ring[0][1], resistor.low[2], resistor.low[3])
     vvar = block.via("m1", "m2", *rc.low)
 
-    # coupling caps left and right, fixed cap between them, all above the ring
+    # caps
     base = ring[1][3] + 6.0
     cc1 = Capacitor(block, *coupling, -fixed[0] / 2 - 3.0 - coupling[0], base)
     cc2 = Capacitor(block, *coupling, fixed[0] / 2 + 3.0, base)
     cfix = Capacitor(block, *fixed, -fixed[0] / 2, base)
 
-    # outa: left rail up to Cc1's bottom plate, and the fixed cap's top plate down to it
+    # outa
     x0 = left.left + 0.5
     block.via("m2", "m5", x0, outa_rail[1], x0 + 6.0, outa_rail[3])
     block.box("m5", x0, outa_rail[1], x0 + 6.0, cc1.bottom[1])
@@ -424,7 +428,7 @@ def varactor(layout):
     block.box("tm1", drop[0], drop[1], cfix.top[0] + 3.0, drop[3])
     block.box("tm1", cfix.top[0], drop[1], cfix.top[0] + 3.0, cfix.top[1] + 3.0)
 
-    # outb: right rail up to Cc2's top plate and the fixed cap's bottom plate
+    # outb
     x1 = right.right - 0.5
     block.via("m2", "m5", x1 - 6.0, outb_rail[1], x1, outb_rail[3])
     block.box("m5", x1 - 6.0, outb_rail[1], x1, cc2.bottom[1] - 3.0)
@@ -442,18 +446,17 @@ def varactor(layout):
 
 # circulator
 
-def branch(block, x, cells, loads, feedback, ring, load, row_gap=1.0, load_gap=0.8):
-    """One ring transistor of 40 um cells with its feedback resistor, drain loads and load-gate filter.
-    Local y = 0 is the bottom of the ring cells; loads hang below, in their own well."""
+def branch(block, x, cells, loads, feedback, ring, load, filter_resistor, filter_cap, row_gap=1.0, load_gap=0.8):
+    """One ring transistor with its feedback resistor, loads and load-gate filter; y = 0 is the ring cells' bottom."""
     finger, length, fingers = ring
     pitch = span(fingers, length) + row_gap
     found = {}
 
-    # ring cells: source band low, drain band high, gates on top
+    # ring cells, one instance each
     ring_cells = [Mos(block, "nmosHV", finger, length, fingers, x + i * pitch, 0) for i in range(cells)]
     right = ring_cells[-1].right
     block.box("tgo", x - 0.8, -0.8, right + 0.8, finger + 0.8)
-    found["source"] = block.box("m2", x, 0.2, right, 2.3)
+    block.box("m2", x, 0.2, right, 2.3)
     found["drain"] = block.box("m2", x, 2.7, right, 4.8)
     found["gate"] = block.box("m2", x, finger + 0.19, right, finger + 0.69)
     for device in ring_cells:
@@ -463,7 +466,7 @@ def branch(block, x, cells, loads, feedback, ring, load, row_gap=1.0, load_gap=0
         block.via("m1", "m2", bar[0], bar[1], bar[2], finger + 0.69)
     found["stacks"] = [ring_cells[i].right + row_gap / 2 for i in range(cells - 1)]
 
-    # feedback resistor, drain below to gate above
+    # feedback resistor
     width, size = feedback
     rx = right + 2.0
     resistor = Resistor(block, "rppd", width, size, rx, finger + 0.1 - size)
@@ -474,14 +477,14 @@ def branch(block, x, cells, loads, feedback, ring, load, row_gap=1.0, load_gap=0
     block.box("m2", resistor.low[0], resistor.low[1], resistor.low[2], 4.8)
     found["right"] = resistor.high[2]
 
-    # loads in two rows, left aligned, gates toward the ring
+    # loads in two rows
     lfinger, llength, lfingers = load
     lpitch = span(lfingers, llength) + load_gap
     first = -(-loads // 2)
     counts = [first, loads - first]
     lx = x + (right - x - (first * lpitch - load_gap)) / 2
     rows = []
-    for n, (count, top) in enumerate(zip(counts, (-4.5, -11.5))):
+    for count, top in zip(counts, (-4.5, -11.5)):
         devices = [Mos(block, "pmosHV", lfinger, llength, lfingers, lx + j * lpitch, top - lfinger) for j in range(count)]
         y0 = top - lfinger
         end = lx + first * lpitch - load_gap
@@ -499,7 +502,7 @@ def branch(block, x, cells, loads, feedback, ring, load, row_gap=1.0, load_gap=0
     block.box("nwell", lx - 3.5, -19.8, end + 3.0, -3.3)
     block.box("tgo", lx - 3.5, -19.8, end + 3.0, -3.3)
 
-    # drain columns from the ring cells through both load rows; the source bus keeps clear of them
+    # drain columns, with the source stacks kept clear of them
     found["columns"] = []
     for j in (1, counts[1] - 2):
         middle = lx + j * lpitch + (lpitch - load_gap) / 2
@@ -507,32 +510,29 @@ def branch(block, x, cells, loads, feedback, ring, load, row_gap=1.0, load_gap=0
     found["stacks"] = [middle for middle in found["stacks"]
                        if all(middle + 0.75 < wire[0] or middle - 0.75 > wire[2] for wire in found["columns"])]
 
-    # load supply on the left, down to the well tie
+    # load supply
     supply_x = lx - 2.3
     tie = block.via("m1", "m2", supply_x, -19.0, supply_x + 1.6, -18.0)
     found["supply"] = column(block, supply_x, supply_x + 1.6, [rows[0][3], rows[1][3], tie])
 
-    # load-gate filter: RG under the right end, CG to its left
+    # load-gate filter
     gate_x = end + 1.0
-    rg_width, rg_length = 1.0, 19.1
-    cg = found.setdefault("cg_size", 25.8)
+    rg_width, rg_length = filter_resistor
     rg = Resistor(block, "rppd", rg_width, rg_length, gate_x - rg_width / 2, -24.0 - rg_length)
-    cap = Capacitor(block, cg, cg, gate_x - rg_width / 2 - 3.0 - cg, -24.2 - cg)
+    cap = Capacitor(block, *filter_cap, gate_x - rg_width / 2 - 3.0 - filter_cap[0], -24.2 - filter_cap[1])
     block.via("m1", "m2", *rg.high)
-    gate_wire = column(block, gate_x - 0.3, gate_x + 0.3, [rows[0][1], rows[1][1], rg.high])
+    column(block, gate_x - 0.3, gate_x + 0.3, [rows[0][1], rows[1][1], rg.high])
     pad = block.via("m3", "tm1", gate_x - 2.2, -22.6, gate_x + 0.3, -20.2)
     block.box("tm1", cap.top[2] - 3.0, pad[1], pad[2], pad[3])
     block.box("tm1", cap.top[2] - 3.0, cap.top[3] - 1.0, cap.top[2], pad[3])
-    found["loadgate"] = gate_wire
     found["ild"] = rg.low
     found["cg"] = cap
-    found["left"], found["x"] = x, x
     found["ring_right"] = right
     return found
 
 
 def circulator(layout):
-    # sizes follow the schematic (circuits/circulator.spice)
+    # sizes follow the schematic
     ring = (5.0, 0.45, 8)
     load = (5.0, 0.45, 4)
     cells = {1: 7, 2: 5, 3: 6}
@@ -542,73 +542,82 @@ def circulator(layout):
     coupling = {1: (21.8, 21.8), 2: (81.6, 81.6), 3: (81.6, 81.6)}
     blocking = (81.6, 81.6)
     diode = (5.0, 0.45, 2)
+    filter_resistor = (1.0, 19.1)
+    filter_cap = (25.8, 25.8)
 
     block = Block(layout, "circulator")
 
-    # the three branches side by side on one source bus, RS on the left
-    rs = Resistor(block, "rppd", *source_resistor, 0, -1.0)
-    x = rs.x1 + 4.0
+    # branches on one source bus
+    # RS is drawn as two halves in parallel, one at each end of the bus, so that no branch sees more
+    # bus resistance in its source than another.
+    halves = [Resistor(block, "rppd", source_resistor[0] / 2, source_resistor[1], 10.0, -1.0)]
+    x = halves[0].x1 + 4.0
     branches = {}
     for k in (1, 2, 3):
-        branches[k] = branch(block, x, cells[k], loads[k], feedback[k], ring, load)
+        branches[k] = branch(block, x, cells[k], loads[k], feedback[k], ring, load, filter_resistor, filter_cap)
         x = branches[k]["right"] + 4.0
-    width = x - 4.0
+    halves.append(Resistor(block, "rppd", source_resistor[0] / 2, source_resistor[1], x, -1.0))
+    width = halves[1].x1
 
-    # source bus on Metal4 over the source bands
-    bus = block.box("m4", rs.x0, 0.2, branches[3]["ring_right"], 2.3)
-    block.via("m1", "m4", rs.high[0], rs.high[1], rs.high[2], rs.high[3])
-    block.box("m4", rs.x0, 0.2, rs.x1, rs.high[3])
+    # source bus
+    bus = block.box("m4", halves[0].x0, 0.2, width, 6.3)
+    block.box("m5", halves[0].x0, 0.2, width, 6.3)
+    for left in range(int(halves[0].x0), int(width) - 4, 12):
+        block.via("m4", "m5", left, 0.2, left + 4.0, 6.3)
+    for half in halves:
+        block.via("m1", "m4", *half.high)
     for k in (1, 2, 3):
         for middle in branches[k]["stacks"]:
             block.via("m2", "m4", middle - 0.45, 0.2, middle + 0.45, 2.3)
-        block.box("m2", branches[k]["ring_right"], 0.2, branches[k]["ring_right"] + 1.0, 2.3)
 
-    # vss: substrate ties under the ring cells, RS to them
-    ground = block.tap("ptap1", rs.x1 + 1.0, -2.3, width, -1.5)
-    block.box("m1", rs.low[0], rs.low[1], ground[0] + 1.0, ground[3])
+    # substrate ties
+    ground = block.tap("ptap1", halves[0].x1 + 1.0, -2.3, halves[1].x0 - 1.0, -1.5)
+    block.box("m1", halves[0].low[0], halves[0].low[1], ground[0] + 1.0, ground[3])
+    block.box("m1", ground[2] - 1.0, halves[1].low[1], halves[1].low[2], ground[3])
 
-    # ring and DC-block caps above, in columns of two halves each, because one 81.6 um MIM
-    # is over the largest MIM that the rules allow (MIM.g)
-    half = snap(math.sqrt(blocking[0] * blocking[1] / 2))
+    # ring and DC-block caps
+    # Each is split into two square halves in parallel, because 81.6 um square is over the largest
+    # MIM that the rules allow (MIM.g, 5625 um2).
     gap, base = 3.0, 19.0
-    x0 = -20.0
+    x0 = left = -20.0
     columns = {}
-    for n, name in enumerate(["cb1", "cf2", "cf3", "cb3"]):
-        left = x0 + n * (half + gap)
+    for name, size in (("cb1", blocking), ("cf2", coupling[2]), ("cf3", coupling[3]), ("cb3", blocking)):
+        half = snap(math.sqrt(size[0] * size[1] / 2))
         pair = [Capacitor(block, half, half, left, base + m * (half + gap)) for m in (0, 1)]
         block.box("tm1", left + 5.0, pair[0].top[3] - 1.0, left + half - 5.0, pair[1].top[1] + 1.0)
         block.box("m5", pair[0].bottom[0], pair[0].bottom[3] - 1.0, pair[0].bottom[2], pair[1].bottom[1] + 1.0)
         columns[name] = pair
+        left += half + gap
     block.box("m5", columns["cb1"][0].bottom[2] - 1.0, columns["cb1"][0].bottom[1], columns["cf2"][0].bottom[0] + 1.0,
-              columns["cb1"][1].bottom[3])
+              min(columns["cb1"][1].bottom[3], columns["cf2"][1].bottom[3]))
     cf1 = Capacitor(block, *coupling[1], x0 - 6.0 - coupling[1][0], base)
 
-    # channel between the ring cells and the caps: stacks at y 7 to 10, port3 bus on Metal4 above
+    # channel: stacks at y 7 to 10, port3 bus above
     def drain_stack(k, x):
-        wire = column(block, x, x + 3.0, [branches[k]["drain"], (x, 7.0, x + 3.0, 10.0)])
+        column(block, x, x + 3.0, [branches[k]["drain"], (x, 7.0, x + 3.0, 10.0)])
         return block.via("m3", "tm1", x, 7.0, x + 3.0, 10.0)
 
     def gate_stack(k, x, top="m5", high=10.0):
         block.box("m2", x, branches[k]["gate"][1], x + 3.0, high)
         return block.via("m2", top, x, 7.0, x + 3.0, high)
 
-    # port1: gates of M1 to the bottom plates of Cb1 and CF2
+    # port1
     stack = gate_stack(1, 40.0)
     block.box("m5", stack[0], stack[1], stack[2], base)
 
-    # drain1 across to CF1 on TopMetal1
+    # drain1
     stack = drain_stack(1, 27.0)
     block.box("tm1", stack[0], stack[1], stack[2], 16.0)
     block.box("tm1", cf1.top[0] + 4.0, 14.0, stack[2], 16.0)
     block.box("tm1", cf1.top[0] + 4.0, 14.0, cf1.top[0] + 8.0, cf1.top[1] + 2.0)
 
-    # drain2 up to CF2's top plate, p2 to CF3's bottom plate
+    # drain2 and p2
     stack = drain_stack(2, 91.0)
     block.box("tm1", stack[0], stack[1], stack[2], columns["cf2"][0].top[1] + 2.0)
     stack = gate_stack(2, 110.0)
     block.box("m5", stack[0], stack[1], stack[2], base)
 
-    # drain3 up to CF3's top plate, port3 to Cb3's top plate and along Metal4 to CF1's bottom plate
+    # drain3 and port3
     stack = drain_stack(3, 147.0)
     block.box("tm1", stack[0], stack[1], stack[2], columns["cf3"][0].top[1] + 2.0)
     stack = gate_stack(3, 172.0, "tm1", 13.0)
@@ -617,7 +626,7 @@ def circulator(layout):
     block.via("m4", "m5", cf1.bottom[0] + 4.0, 11.0, cf1.bottom[0] + 8.0, 13.0)
     block.box("m5", cf1.bottom[0] + 4.0, 11.0, cf1.bottom[0] + 8.0, base)
 
-    # load bias: diode on the left, ild along Metal2 to each RG, vddhv on Metal5 under the CGs
+    # load bias diode, ild and vddhv
     well = Mos(block, "pmosHV", *diode, 6.0, -40.0)
     bar = well.gate("top")
     for centre in well.strips[1::2]:
@@ -642,7 +651,7 @@ def circulator(layout):
         block.box("m3", wire[0], rail_low, wire[2], wire[3])
         block.via("m3", "m5", wire[0], rail_low, wire[2], rail_low + 3.0)
 
-    # ports and the nets that the benches probe
+    # ports and probed nets
     def middle(box):
         return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
 
