@@ -43,7 +43,7 @@ OXIDE_PAIRS = [
     ("xdut.x", "xdut.xinductor.xota1.tail"),
     ("xdut.vcm", "xdut.xinductor.xota1.tail"),
     ("xdut.vcm", "xdut.xinductor.xota2.tail"),
-    ("xdut.xinductor.y", "xdut.xinductor.xota2.tail"),
+    ("xdut.y", "xdut.xinductor.xota2.tail"),
 ]
 
 

@@ -29,6 +29,73 @@ R = 260 l/(w + 0.006) + 70/w and drawn 10 um wide below 150 ohm.
 higher. Refitting for -11.2 dB in the nodal model gave -11.5 dB at tt and -10.7 dB at ss_cold for
 0.1 dB of transmission.
 
+**The port-2 match stops near -15 dB.** The circulator's Z22 is about 40 - j13 ohm at tt and its
+imaginary part stays between -12 and -21 ohm from 0.5 to 4.5 GHz, about 7 mS of shunt susceptance.
+With that susceptance S22 cannot beat about -15.1 dB whatever the real part, and no combination of
+the kit's resistors and MIM capacitors cancels it. Sensitivity runs, 300 random points at tt and three
+coordinate searches over all four corners (``circulator_sp``) moved the imaginary part by 0.5 ohm a
+step at most, and the best all-corner S22 of -19.6 dB cost the worst pass 7.7 dB. Two more load cells
+a branch, from the power left, bought 0.1 dB a pass. The circulator was left as it is, so port 2
+stays at -14.2 to -15.7 dB over the corners against the -20 dB of the plan.
+
+Gain cell and S31
+-----------------
+
+**S31 attempts.** Every attempt is listed with the S31 range over V_VAR 0 to 1.2 V from ``sp``,
+with both codes held.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Gain cell at y
+     - Corner
+     - S31
+     - Held codes
+   * - first cut
+     - half pair 24/24 um, tail twice the gain current
+     - tt
+     - -14.15 to -9.08 dB
+     - 15, 31
+   * - 1
+     - pair 32/32 um, tail 3 times
+     - tt
+     - -11.84 to -0.11 dB
+     - 21, 31
+   * - 2
+     - pair 40/40 um, tail 2.5 times
+     - tt, ff_cold
+     - -12.06 to -1.15 dB at tt, -8.31 to +9.78 dB at ff_cold and unstable
+     - 26, 31 at tt
+
+Attempt 2 oscillated at ff_cold: S11 reached +23 dB and K -0.94, because at -40 C gain code 31
+drives the load's resistance below -Re(Z22), about -40 ohm. Two terms keep the row short. At the
+ends of the tuning range the load sits far from resonance, its reflection is near unity, and S31 is
+the two circulator passes alone, about -11.8 dB. And the trim reference of the first cut no longer
+put the load at resonance at V_VAR 0.6 V (|S31| -7.7 dB there, the peak of -1.15 dB at 1.2 V), so the
+gain step ran to code 31 at every corner.
+
+**The gain range collapsed at 85 C.** A 32 um pair on a tail of three times the gain current moved
+R at x only from -4.1 to -5.4 ohm between gain codes 16 and 31 at 85 C, because the tail's drain sat
+near 0.09 V against the 0.15 V it needs. A 40 um pair on a 2.5 times tail gives -5.0 to -10.2 ohm.
+
+**A wider tail weakened the cell.** A 36-unit tail at the same ratio took R at code 16 from -11.4 to
+-6.2 ohm, through the extra capacitance on the pair's source node. The tail stays at 15 units.
+
+**Capacitance at y moves L.** Node y carries only about 70 fF, so every 22 fF that the gain cell adds
+raises L by about 30%. The held phase code moved from 15 to 26 at tt with the 40 um pair.
+
+**The gain cell draws DC current from y.** It sinks 45 to 125 uA, which offsets x from y by 30 to
+40 mV. A replica-fed pMOS return nulled it to within 4 uA but added 20 fF at y, so it was left out.
+
+**A flat negative conductance fails the closed-loop rows.** With the cell acting down to DC, the
+inductor's series resistance is negative at 0.5 GHz too, where wL is only 25 to 45 ohm and Cc2 blocks
+the varactor branch, so the admittance at x fell to -17.6 mS there (``ai_load``, tt). The admittance
+at y was negative from 5.4 to 7.6 GHz in every case, with the first cut's cell at gain code 0 as well.
+
+**Temperature inside a control block does nothing.** ``option temp`` in ``.control`` left the device
+temperature where it was, so temperature sweeps of the load use decks with their own ``.temp``.
+
 Active inductor and varactor
 ----------------------------
 
@@ -120,10 +187,20 @@ supplies up for the operating point only.
 supply-dependent current moves by more than 2% over it. The slow ramp is 2 us, twenty times the
 fast one.
 
-**Transient and S-parameter phases differ by 7 to 19 degrees.** With the tone at -40 dBm the
-transient phases at V_VAR 0, 0.6 and 1.2 V sit 6.6, 16.3 and 18.7 degrees below the sweep at the same
-code (``tran`` and ``sp``, tt). Residual compression and the Gear integration at a 12 ps step are
-both candidates. This was not run down further, since the function rows judge the span.
+**Gear at 12 ps was the error in the transient phase.** The tone transients at tt gave -102.8,
+-163.6 and 113.2 degrees at V_VAR 0, 0.6 and 1.2 V with Gear at 12 ps, against -95.7, -146.8 and
+134.8 from the S-parameter sweep at the same codes. Trapezoidal integration at 6 ps gave -96.5,
+-149.6 and 128.7, and at 3 ps -96.2, -149.0 and 129.7, all at -40 dBm (benches tran_trap6 and
+tran_trap3 at tt, since replaced). The tone benches now run trapezoidal at 3 ps. Halving that step
+moved the phases from -96.05, -147.5 and 133.4 to -96.02, -147.3 and 133.5 degrees at -50 dBm, so
+by 0.2 degree at most (``tran`` and ``tran_halved`` at tt, on the circuit of commit 744a3f5, with
+the first gain cell). A run costs about 10 minutes a V_VAR point at 3 ps.
+
+**The transient phase is still settling after 300 ns.** The logic loads both codes 240 ns into
+the run, and the operating point is taken with both codes at 0. In the 3 ps run above the phase at
+V_VAR 1.2 V was still moving by 0.4 degree every 50 ns at the end, so the figures sit a degree or two
+short of the sweep. It does not touch the function rows, which need 90 degrees of span, and it was
+left as it is.
 
 **One-point sweeps.** ngspice gives one frequency for ``sp lin 2`` over a 1 MHz span, and indexing
 the result fails. The trim deck sweeps three points around 2.44 GHz and takes the middle one.

@@ -112,3 +112,99 @@ row stands in ``signoff/pending``.
      - serious
      - SDO comes from a flip-flop on the falling SCLK edge, cleared by RST_N.
      - Not yet covered. The chained-register logic bench is not built yet.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and run at typical on a clean clone (findings 11 to 17), and the
+revised plan was then read once more, by hand calculation only (findings 18 to 22). No limit was
+eased.
+
+The rows that held the load's resistance positive (load_resistance_code0, _code16 and _code31) are
+gone. They asked that Re(Z) of the load alone, seen at port 2, stay positive from 1 to 5 GHz. That
+rule cannot live with the S31 row, which needs a load with reflection gain (finding 11), and it is
+not a valid stability test either, because the load alone with port 2 open has right-half-plane
+poles (finding 20). It would reject a stable load whose node x resonates near 4.3 GHz, where Re(Z)
+of the load reaches -5 kohm while the string through Cc1 loads x forty times harder than the
+negative part. The replacement rows look at the closed loop: the least real part of the total
+admittance at x and at y, with the whole macro attached and both ports terminated, from 0.5 to
+10 GHz, at both ends of both codes and at V_VAR 0, 0.6 and 1.2 V (admittance_x and admittance_y).
+Kicks into x, port 2 and RFIN in the ai and ring benches back them up in time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 11
+     - S31 is -15.0 to -11.5 dB at typical against -5 to -1 dB. Each circulator pass loses 5.9 dB at
+       10.2 mA, and an ideal ring analysis says no passive load reaches -5 dB inside 40 mW.
+     - fatal
+     - The LC load gets a designed negative resistance from a trimmed negative conductance at y.
+     - ``sp`` (s31, stability_k, stability_delta), ``circulator_sp``, ``ai_load``, ``ring``, ``ai``
+   * - 12
+     - At ss_cold the OTA tail has 40 mV across it and the range falls to 23.9 degrees.
+     - fatal
+     - VCM from a replica that holds the tail at its saturation voltage plus margin.
+     - ``sp`` and ``tran`` at ss_cold (phase_range, function)
+   * - 13
+     - The OTA pair runs 30 times below the reference's current density, so its gm moves -14% and
+       +12% over temperature, and L twice the budget.
+     - serious
+     - The reference device copies the input device's length and current density.
+     - ``bias_temp`` (OTA gm at -40, 27 and 85 C), ``sp`` at ss_hot and ss_cold
+   * - 14
+     - Phase steps between trim codes reach 24 degrees at typical, and 7.0 degrees remain after trim
+       at ff_cold.
+     - serious
+     - DAC sinks graded so that each code moves L by about the same ratio.
+     - ``trim`` (trim_step), ``sp`` (trim_coverage)
+   * - 15
+     - Gear at 12 ps moves the transient phase near resonance by 14.5 degrees against .sp.
+     - serious
+     - Trapezoidal integration at 3 ps, checked once against 1.5 ps (``tran_halved``).
+     - ``tran``, ``power``, ``p1db``, ``tran_halved``
+   * - 16
+     - At ff_cold node x's self-resonance falls inside 1 to 5 GHz.
+     - serious
+     - Printed by the sp bench at every corner (x_resonance_ghz), with the closed-loop admittance rows
+       as the stability test (finding 20).
+     - ``sp``, ``ai_load``
+   * - 17
+     - The phase moves 0.31 degree per mV at the trim point, so 10 mV of control error costs the
+       whole matching budget.
+     - serious
+     - Varactor pairs biased from different taps of the rhigh divider.
+     - ``sp`` (project row phase_slope_ratio)
+   * - 18
+     - Held open-loop, S31 cannot stay inside its 4 dB window, because the spread adds to about 6 dB.
+     - fatal
+     - A gain code from a second trim DAC sets the negative conductance. The production trim keeps
+       the gain code whose S31 at V_VAR 0.6 V is nearest -3 dB, after the phase code.
+     - ``sp`` (s31) with both codes held, trim tests of the gain step
+   * - 19
+     - The loss that the negative conductance cancels follows the tail current, not gm, so R at the
+       held code moves from -10 to -14.1 ohm at -40 C and to -6.1 ohm at 85 C.
+     - serious
+     - The negative conductance is biased from a replica of the OTA output branch.
+     - ``sp`` (load_r at the held codes) at ss_hot and ss_cold, s31
+   * - 20
+     - The series-sum test at port 2 is not a stability test, because the load alone has
+       right-half-plane poles.
+     - serious
+     - Closed-loop admittance at x and y, and kicks into x, port 2 and RFIN at 2 ps.
+     - ``ai_load`` (admittance_x, admittance_y), ``ai``, ``ring``
+   * - 21
+     - The worst-corner range assumed a centred phase law, but the held code only centres it at 27 C.
+     - serious
+     - A reactance swing of at least +/-23 ohm around the offset left by L drift at the held code.
+     - ``sp`` and ``tran`` at ss_hot and ss_cold
+   * - 22
+     - With reflection gain the tone at -40 dBm sits only 4 dB below compression.
+     - minor
+     - The function transients drive at -50 dBm. Both stretch rows stay printed as unmet.
+     - ``tran``, ``p1db``, ``noise``
