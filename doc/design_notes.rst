@@ -93,8 +93,11 @@ inductor's series resistance is negative at 0.5 GHz too, where wL is only 25 to 
 the varactor branch, so the admittance at x fell to -17.6 mS there (``ai_load``, tt). The admittance
 at y was negative from 5.4 to 7.6 GHz in every case, with the first cut's cell at gain code 0 as well.
 
-**Temperature inside a control block does nothing.** ``option temp`` in ``.control`` left the device
-temperature where it was, so temperature sweeps of the load use decks with their own ``.temp``.
+**A reset undoes the temperature of a control block.** A temperature sweep of the load with
+``option temp`` followed by ``reset`` stayed at 27 C. A hand run of one sg13_lv_nmos showed why:
+``option temp=85`` then ``op`` moves the drain current from 5.30 to 8.72 uA, but ``option temp=-40``
+then ``reset`` and ``op`` gives 5.30 uA again, the deck's own temperature. A temperature set in a
+control block must come after the last ``reset``, or the deck carries its own ``.temp``.
 
 Active inductor and varactor
 ----------------------------
