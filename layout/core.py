@@ -468,8 +468,8 @@ def branch(block, x, cells, loads, feedback, ring, load, filter_resistor, filter
 
     # feedback resistor
     width, size = feedback
-    rx = right + 2.0
-    resistor = Resistor(block, "rppd", width, size, rx, finger + 0.1 - size)
+    resistor_x = right + 2.0
+    resistor = Resistor(block, "rppd", width, size, resistor_x, finger + 0.1 - size)
     block.via("m1", "m2", *resistor.high)
     block.box("m2", x, found["gate"][1], resistor.high[2], found["gate"][3])
     block.via("m1", "m2", *resistor.low)
@@ -478,40 +478,40 @@ def branch(block, x, cells, loads, feedback, ring, load, filter_resistor, filter
     found["right"] = resistor.high[2]
 
     # loads in two rows
-    lfinger, llength, lfingers = load
-    lpitch = span(lfingers, llength) + load_gap
+    load_finger, load_length, load_fingers = load
+    load_pitch = span(load_fingers, load_length) + load_gap
     first = -(-loads // 2)
     counts = [first, loads - first]
-    lx = x + (right - x - (first * lpitch - load_gap)) / 2
+    load_x = x + (right - x - (first * load_pitch - load_gap)) / 2
     rows = []
     for count, top in zip(counts, (-4.5, -11.5)):
-        devices = [Mos(block, "pmosHV", lfinger, llength, lfingers, lx + j * lpitch, top - lfinger) for j in range(count)]
-        y0 = top - lfinger
-        end = lx + first * lpitch - load_gap
-        rail = block.box("m2", lx, top + 0.19, end + 2.0, top + 0.69)
-        drain = block.box("m2", lx, y0 + 2.7, devices[-1].right, y0 + 4.8)
-        supply = block.box("m2", lx - 2.5, y0 + 0.2, devices[-1].right, y0 + 2.3)
+        devices = [Mos(block, "pmosHV", load_finger, load_length, load_fingers, load_x + j * load_pitch, top - load_finger) for j in range(count)]
+        y0 = top - load_finger
+        end = load_x + first * load_pitch - load_gap
+        rail = block.box("m2", load_x, top + 0.19, end + 2.0, top + 0.69)
+        drain = block.box("m2", load_x, y0 + 2.7, devices[-1].right, y0 + 4.8)
+        supply = block.box("m2", load_x - 2.5, y0 + 0.2, devices[-1].right, y0 + 2.3)
         for device in devices:
             device.drop(0, y0 + 0.2, y0 + 2.3)
             device.drop(1, y0 + 2.7, y0 + 4.8)
             bar = device.gate("top")
             block.via("m1", "m2", bar[0], bar[1], bar[2], top + 0.69)
         rows.append((devices, rail, drain, supply))
-    end = lx + first * lpitch - load_gap
-    block.tap("ntap1", lx - 2.5, -19.0, end + 0.5, -18.0)
-    block.box("nwell", lx - 3.5, -19.8, end + 3.0, -3.3)
-    block.box("tgo", lx - 3.5, -19.8, end + 3.0, -3.3)
+    end = load_x + first * load_pitch - load_gap
+    block.tap("ntap1", load_x - 2.5, -19.0, end + 0.5, -18.0)
+    block.box("nwell", load_x - 3.5, -19.8, end + 3.0, -3.3)
+    block.box("tgo", load_x - 3.5, -19.8, end + 3.0, -3.3)
 
     # drain columns, with the source stacks kept clear of them
     found["columns"] = []
     for j in (1, counts[1] - 2):
-        middle = lx + j * lpitch + (lpitch - load_gap) / 2
+        middle = load_x + j * load_pitch + (load_pitch - load_gap) / 2
         found["columns"].append(column(block, middle - 1.0, middle + 1.0, [found["drain"], rows[0][2], rows[1][2]]))
     found["stacks"] = [middle for middle in found["stacks"]
                        if all(middle + 0.75 < wire[0] or middle - 0.75 > wire[2] for wire in found["columns"])]
 
     # load supply
-    supply_x = lx - 2.3
+    supply_x = load_x - 2.3
     tie = block.via("m1", "m2", supply_x, -19.0, supply_x + 1.6, -18.0)
     found["supply"] = column(block, supply_x, supply_x + 1.6, [rows[0][3], rows[1][3], tie])
 
