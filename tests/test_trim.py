@@ -209,4 +209,4 @@ def test_gain_deck_holds_the_phase_code(tmp_path):
     header.write_text(".temp 85\n.param vdd=1.08\n.param vddhv=2.97\n")
     deck = trim.NgspiceBackend(header, tmp_path / "cells.spice", tmp_path).deck([0, 1], swept="gain", held=23)
     assert ".param code=23" in deck and ".param gain=16" in deck
-    assert "alterparam gain=$step" in deck and "alterparam code" not in deck
+    assert "alter vgbit0 dc=1.2" in deck and "alter vbit0" not in deck

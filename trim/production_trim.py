@@ -110,23 +110,21 @@ class NgspiceBackend:
         """One sp point at every code of the swept parameter; the other code is held."""
         header = spice.at_conditions(self.header, temp=TRIM_TEMP, vdd=NOMINAL_VDD, vddhv=NOMINAL_VDDHV)
         body = (BENCH / "sp_testbench.cir").read_text()
-        loop = " ".join(str(code) for code in codes)
         params = {"code": MID_CODE, "gain": MID_CODE, "vvar": TRIM_VVAR}
         if held is not None:
             params["code" if swept == "gain" else "gain"] = held
-        control = f"""
-.control
-foreach step {loop}
-  alterparam {swept}=$step
-  reset
-  sp lin 3 {FREQUENCY - 10e6:g} {FREQUENCY + 10e6:g}
-  let phase = 180/pi*ph(S_2_1[1])
-  let level = db(S_2_1[1])
-  echo "trimpoint $step $&phase $&level"
-end
-echo "{spice.DONE}"
-.endc
-"""
+        # The code bits are stepped with alter, not alterparam and reset, so every operating point
+        # starts from the one before; a reset made each point a cold start with gmin stepping.
+        prefix = "vbit" if swept == "code" else "vgbit"
+        lines = [".control"]
+        for step in codes:
+            lines += [f"alter {prefix}{bit} dc={NOMINAL_VDD * ((step >> bit) & 1):g}" for bit in range(5)]
+            lines += [f"sp lin 3 {FREQUENCY - 10e6:g} {FREQUENCY + 10e6:g}",
+                      "let phase = 180/pi*ph(S_2_1[1])",
+                      "let level = db(S_2_1[1])",
+                      f'echo "trimpoint {step} $&phase $&level"']
+        lines += [f'echo "{spice.DONE}"', ".endc", ""]
+        control = "\n" + "\n".join(lines)
         return spice.compose("comshift production trim", header, self.netlist, body + control, params=params)
 
     def sweep(self, codes, swept, held, name):
