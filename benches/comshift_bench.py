@@ -100,9 +100,10 @@ def at_frequency(rows, frequency):
 
 def run_sp(bench):
     held = bench.held_trim()
+    # V_VAR is stepped with alter, so each operating point starts from the one before.
     control = "\n.control\nset wr_singlescale\nset wr_vecnames\n"
     for vvar in VVAR_POINTS:
-        control += (f"alterparam vvar={vvar}\nreset\nsp lin 201 1e9 5e9\n"
+        control += (f"alter vvarsource dc={vvar}\nsp lin 201 1e9 5e9\n"
                     f"wrdata sp_{vvar}.dat S_1_1 S_1_2 S_2_1 S_2_2\n")
     bench.deck("sp", "sp_testbench.cir", control, {"code": held.code, "gain": held.gain, "vvar": 0.6})
     phases = []
@@ -131,7 +132,7 @@ def load_at_held_codes(bench, held):
     """The LC load alone at the held codes: R and X at 2.44 GHz, and the self-resonance of node x."""
     control = "\n.control\nset wr_singlescale\n"
     for vvar in LOAD_VVAR:
-        control += (f"alterparam vvar={vvar}\nreset\nac lin 3 {FREQUENCY - 10e6:g} {FREQUENCY + 10e6:g}\n"
+        control += (f"alter vvarsource dc={vvar}\nac lin 3 {FREQUENCY - 10e6:g} {FREQUENCY + 10e6:g}\n"
                     f"let zload = v(p2)\nwrdata load_{vvar}.dat real(zload) imag(zload)\n")
     control += ("alterparam vvar=0.6\nalterparam inp2=0\nalterparam inx=1\nreset\nac lin 381 0.5e9 10e9\n"
                 "wrdata load_x.dat real(v(x)) imag(v(x))\n")
@@ -159,7 +160,7 @@ def run_trim(bench):
     # ends of the tuning range with the held codes, for an array that shares one phase code
     control = "\n.control\n"
     for vvar in (0.0, 1.2):
-        control += (f"alterparam vvar={vvar}\nreset\nsp lin 3 {FREQUENCY - 10e6:g} {FREQUENCY + 10e6:g}\n"
+        control += (f"alter vvarsource dc={vvar}\nsp lin 3 {FREQUENCY - 10e6:g} {FREQUENCY + 10e6:g}\n"
                     f"let phase = 180/pi*ph(S_2_1[1])\necho \"endpoint {vvar} $&phase\"\n")
     text = bench.deck("trim_ends", "sp_testbench.cir", control, {"code": held.code, "gain": held.gain, "vvar": 0.6})
     ends = dict(spice.records(text, "endpoint", 2))
