@@ -1,33 +1,35 @@
-* ai_ota: one OTA at the nominal tail, loaded as in the gyrator
-.param itail=100u
+* ai_ota: one OTA at the code 16 tail, loaded as in the gyrator
+* The tail reference is the replica stack of active_inductor, at the typical vcm from the bias block.
+.param itail=35u vcmlevel=0.75
 
 vdd vdd 0 {vdd}
 vddg vddg 0 {vdd}
-vcm vcm 0 0.6
+vcm vcm 0 {vcmlevel}
 
-* tail bias, the same diode as in active_inductor
+* tail bias, the same replica stack as in active_inductor
 iref vdd vbn {itail}
-xdiode vbn vbn 0 0 sg13_lv_nmos w=15u l=0.5u ng=3 as=2.175p ad=2.175p ps=15.87u pd=15.87u
+xdiodecas vbn vcm vbnmid 0 sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xdiode vbnmid vbn 0 0 sg13_lv_nmos w=15u l=0.5u ng=3 as=2.175p ad=2.175p ps=15.87u pd=15.87u
 
 * transconductance, output held at 0.6 V
-vin in 0 dc 0.6 ac 1
+vin in 0 dc {vcmlevel} ac 1
 xgm in vcm outa vbn vddg 0 ota
-vhold outa 0 0.6
+vhold outa 0 {vcmlevel}
 
 * output admittance alone
 xgo vcm vcm outb vbn vdd 0 ota
-vdrive outb 0 dc 0.6 ac 1
+vdrive outb 0 dc {vcmlevel} ac 1
 
 * output admittance with the input of the next OTA on it
 xload vcm vcm outc vbn vdd 0 ota
-vdrivec outc 0 dc 0.6 ac 1
+vdrivec outc 0 dc {vcmlevel} ac 1
 xnext vcm outc nextout vbn vdd 0 ota
-vnext nextout 0 0.6
+vnext nextout 0 {vcmlevel}
 
 * input admittance of the non-inverting input, output held
-vinp inp 0 dc 0.6 ac 1
+vinp inp 0 dc {vcmlevel} ac 1
 xin inp vcm outd vbn vdd 0 ota
-vholdd outd 0 0.6
+vholdd outd 0 {vcmlevel}
 
 .control
 op

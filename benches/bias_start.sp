@@ -1,4 +1,5 @@
 * bias_start: reference start-up under supply ramps in both orders
+.include $ROOT/circuits/active_inductor.spice
 
 * supplies, ramps set in the control block
 vsupply vdd 0 dc {vdd} pwl(0 0 1u {vdd})
@@ -7,26 +8,33 @@ iiref 0 iref dc 20u
 riref iref 0 1meg
 ciref iref 0 0.5p
 
-* code 16
+* phase and gain codes 16
 vbit0 drive0 0 0
 rbit0 drive0 t0 1k
 rbit1 drive0 t1 1k
 rbit2 drive0 t2 1k
 rbit3 drive0 t3 1k
 rbit4 vdd t4 1k
+rgbit0 drive0 g0 1k
+rgbit1 drive0 g1 1k
+rgbit2 drive0 g2 1k
+rgbit3 drive0 g3 1k
+rgbit4 vdd g4 1k
 
 xdac t0 t1 t2 t3 t4 idac vbu vdd 0 trim_dac
-xbias iref ild idac itail vcm vbu vdd vddhv 0 bias
+xdacgain g0 g1 g2 g3 g4 idacgain vbu vdd 0 trim_dac
+xbias iref ild idac itail vcm vbu idacgain igain vdd vddhv 0 bias
 
-* inductor diode stand-in and circulator load
+* the gyrator and its gain cell, and the circulator load
 * The ild load follows vddhv less 0.9 V, as the circulator's pMOS diode does during a ramp.
-vtailsense itail taildiode 0
-xtaildiode taildiode taildiode 0 0 sg13_lv_nmos w=10u l=0.5u as=2.9p ad=2.9p ps=20.58u pd=20.58u
+vtailsense itail itailin 0
+xinductor x y vcm itailin vdd 0 active_inductor
+xgain y vcm igain vdd 0 negative_conductance
 bild ildsource 0 v = max(v(vddhv) - 0.9, 0)
 vildsense ild ildsource 0
 
 * conducting state for the healthy operating point
-.nodeset v(vbu)=0.37
+.nodeset v(xbias.refgate)=0.55 v(xbias.fold)=0.6 v(xbias.pcas)=0.45 v(xbias.ncas)=0.8 v(vbu)=0.4
 
 .control
 save time v(vdd) v(vddhv) i(vtailsense) i(vildsense) @n.xbias.xref1.nsg13_lv_nmos[ids]

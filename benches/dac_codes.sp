@@ -1,4 +1,5 @@
-* dac_codes: tail current over all 32 trim codes
+* dac_codes: OTA tail current over all 32 trim codes, and the step between codes as a ratio
+.include $ROOT/circuits/active_inductor.spice
 
 * supplies and references
 vsupply vdd 0 {vdd}
@@ -7,7 +8,7 @@ iiref 0 iref dc 20u
 riref iref 0 1meg
 ciref iref 0 0.5p
 
-* code bits through 1 kohm
+* phase code bits through 1 kohm, gain code 16
 vbit0 drive0 0 0
 vbit1 drive1 0 0
 vbit2 drive2 0 0
@@ -18,13 +19,20 @@ rbit1 drive1 t1 1k
 rbit2 drive2 t2 1k
 rbit3 drive3 t3 1k
 rbit4 drive4 t4 1k
+vgainlow gainlow 0 0
+rgbit0 gainlow g0 1k
+rgbit1 gainlow g1 1k
+rgbit2 gainlow g2 1k
+rgbit3 gainlow g3 1k
+rgbit4 vdd g4 1k
 
 xdac t0 t1 t2 t3 t4 idac vbu vdd 0 trim_dac
-xbias iref ild idac itail vcm vbu vdd vddhv 0 bias
+xdacgain g0 g1 g2 g3 g4 idacgain vbu vdd 0 trim_dac
+xbias iref ild idac itail vcm vbu idacgain igain vdd vddhv 0 bias
 
-* inductor diode stand-in and circulator load
-vtailsense itail taildiode 0
-xtaildiode taildiode taildiode 0 0 sg13_lv_nmos w=10u l=0.5u as=2.9p ad=2.9p ps=20.58u pd=20.58u
+* the gyrator and its gain cell, and the circulator load
+xinductor x y vcm itail vdd 0 active_inductor
+xgain y vcm igain vdd 0 negative_conductance
 bild ildsource 0 v = max(v(vddhv) - 0.9, 0)
 vildsense ild ildsource 0
 
@@ -57,8 +65,8 @@ let vcm16 = 0
 let stepmean = 0
 let ratiomax = 0
 let ratiomin = 0
-let dnl = 0
-let own16 = 0
+let headroom = 0
+let headroom16 = 0
 
 op
 let vddnom = v(vdd)
@@ -79,9 +87,10 @@ while code < 32
   let level = b4*vddnom
   alter vbit4 dc = $&level
   op
-  let tail = i(vtailsense)*1e6
+  let tail = (@n.xinductor.xota1.xm5.nsg13_lv_nmos[ids] + @n.xinductor.xota2.xm5.nsg13_lv_nmos[ids])/2*1e6
   let supply = -i(vsupply)*1e6
-  echo code $&code itail $&tail uA vdd $&supply uA
+  let headroom = min(v(xinductor.xota1.tail), v(xinductor.xota2.tail))
+  echo code $&code ota tail $&tail uA vdd $&supply uA tail vds $&headroom V
   if code = 0
     let tail0 = tail
     let supply0 = supply
@@ -92,13 +101,15 @@ while code < 32
     let ild16 = -i(vildsense)*1e6
     let ref16 = @n.xbias.xref1.nsg13_lv_nmos[ids]*1e6
     let vcm16 = v(vcm)
+    let headroom16 = headroom
   end
   if code = 31
     let tail31 = tail
     let supply31 = supply
   end
+  * steps as a ratio in percent, since L goes as a power of the tail current
   if code > 0
-    let step = tail - previous
+    let step = (tail/previous - 1)*100
     if step > stepmax
       let stepmax = step
     end
@@ -110,24 +121,21 @@ while code < 32
   let code = code + 1
 end
 
-let stepmean = (tail31 - tail0)/31
+let stepmean = ((tail31/tail0)^(1/31) - 1)*100
 let ratiomax = stepmax/stepmean
 let ratiomin = stepmin/stepmean
-let dnl = max(abs(ratiomax - 1), abs(ratiomin - 1))
-echo itail_code0_ua = $&tail0
-echo itail_code16_ua = $&tail16
-echo itail_code31_ua = $&tail31
-echo step_mean_ua = $&stepmean
-echo step_max_ua = $&stepmax
-echo step_min_ua = $&stepmin
+echo ota_tail_code0_ua = $&tail0
+echo ota_tail_code16_ua = $&tail16
+echo ota_tail_code31_ua = $&tail31
+echo step_mean_pct = $&stepmean
+echo step_max_pct = $&stepmax
+echo step_min_pct = $&stepmin
 echo step_max_ratio = $&ratiomax
 echo step_min_ratio = $&ratiomin
-echo dnl_lsb = $&dnl
 echo ivdd_code0_ua = $&supply0
 echo ivdd_code16_ua = $&supply16
 echo ivdd_code31_ua = $&supply31
-let own16 = supply16 - tail16
-echo ivdd_no_tail_code16_ua = $&own16
+echo tail_vds_code16_v = $&headroom16
 echo ild_ua = $&ild16
 echo iref_branch_ua = $&ref16
 echo vcm_v = $&vcm16

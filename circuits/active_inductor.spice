@@ -4,8 +4,11 @@
 .subckt active_inductor x y vcm itail vdd vss
 
 * tail reference
-* 3 units of 5u/0.5u, the OTA tails hold 32 each
-xdiode itail itail vss vss sg13_lv_nmos w=15u l=0.5u ng=3 as=2.175p ad=2.175p ps=15.87u pd=15.87u
+* A half-circuit replica: a copy of the input device at the pair's density, gate on vcm, holds the
+* diode at the tails' own VDS, so the 20:1 copy does not move with temperature through CLM.
+xdiodecas itail vcm itailmid vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+* 3 units of 5u/0.5u, the OTA tails hold 60 each
+xdiode itailmid itail vss vss sg13_lv_nmos w=15u l=0.5u ng=3 as=2.175p ad=2.175p ps=15.87u pd=15.87u
 
 * gyrator
 xota1 x vcm y itail vdd vss ota
@@ -19,8 +22,8 @@ xcvcm vcm vss cap_cmim w=36.5u l=36.5u
 * The rppd sets the fixed part and the triode nMOS (gate on itail) the part that
 * grows with the trim current. Both sit behind 2 pF so the gyrator DC loop is untouched.
 xcloss x loss cap_cmim w=36.5u l=36.5u
-* 850 ohm
-xrloss loss vss vss rppd w=2u l=6.29u b=0
+* about 560 ohm
+xrloss loss vss vss rppd w=2u l=4.2u b=0
 * 4 units of 5u/0.5u at VDS = 0
 xgloss loss itail vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=2.9p ad=2.9p ps=21.16u pd=21.16u
 

@@ -1,50 +1,56 @@
-* bias: constant-gm reference, tail mirror, vcm and circulator load mirror
+* bias: constant-gm reference, DAC unit, tail and gain mirrors, vcm replica and circulator load mirror
 .subckt bias iref ild idac itail vcm vbu idacgain igain vdd vddhv vss
 
-* constant-gm reference, about 10 uA a branch
-xref1 vbu vbu vss vss sg13_lv_nmos w=9u l=4u ng=9 as=2.61p ad=2.61p ps=18.58u pd=18.58u ; nine DAC units
-xref2 casn vbu degen vss sg13_lv_nmos w=36u l=4u ng=36 as=10.44p ad=10.44p ps=72.58u pd=72.58u ; K = 4
-xrdegen degen vss vss rppd w=1u l=33u b=0 ; sets gm of xref1 near 1/R
-xcasn fold ncas casn vss sg13_lv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; holds xref2 at 0.3 V vds
-xrefp1 casp fold vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.64p ad=4.64p ps=32.58u pd=32.58u ; weak inversion, fold sits high
-xcasp vbu pcas casp vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.8p ad=5.8p ps=40.58u pd=40.58u ; wide, so xrefp1 keeps 0.35 V vsd
-xrefp2 fold fold vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.64p ad=4.64p ps=32.58u pd=32.58u
+* constant-gm reference, 10 uA a branch
+* xref1 and xref2 copy the OTA input device's length, and its current density within 25% at code 16,
+* so the pair's gm follows 1/R over temperature
+xref1 refgate refgate vss vss sg13_lv_nmos w=1.25u l=0.13u as=0.3625p ad=0.3625p ps=3.08u pd=3.08u
+xref2 casn refgate degen vss sg13_lv_nmos w=5u l=0.13u ng=4 as=0.725p ad=0.725p ps=6.16u pd=6.16u ; K = 4
+xrdegen degen vss vss rppd w=1u l=23u b=0 ; sets gm of xref1 near 1/R
+xcasn fold ncas casn vss sg13_lv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; holds xref2 near 0.35 V vds
+xrefp1 casp fold vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=2.32p ad=2.32p ps=17.16u pd=17.16u ; weak inversion, fold sits high
+xcasp refgate pcas casp vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=2.9p ad=2.9p ps=21.16u pd=21.16u ; wide, so xrefp1 keeps 0.35 V vsd
+xrefp2 fold fold vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=2.32p ad=2.32p ps=17.16u pd=17.16u
+
+* DAC unit reference
+xunitp unitcasp fold vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=2.32p ad=2.32p ps=17.16u pd=17.16u
+xunitcasp vbu pcas unitcasp vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=2.9p ad=2.9p ps=21.16u pd=21.16u
+xunit vbu vbu vss vss sg13_lv_nmos w=8u l=4u ng=8 as=1.16p ad=1.16p ps=10.32u pd=10.32u ; eight DAC units
 
 * pMOS cascode bias
 xpcasdiode pcas pcas vdd vdd sg13_lv_pmos w=1u l=2u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; narrow, about 0.8 V
-xpcassink pcas vbu vss vss sg13_lv_nmos w=5u l=4u ng=5 as=1.45p ad=1.45p ps=10.58u pd=10.58u ; five DAC units
+xpcassink pcas refgate vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u ; about 5 uA, from refgate so that the kick also starts the cascodes
 
 * nMOS cascode bias
-xncasp ncascasp fold vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u ; 5 uA
-xncascasp ncas pcas ncascasp vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+xncasp ncascasp fold vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; 5 uA
+xncascasp ncas pcas ncascasp vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=1.45p ad=1.45p ps=10.58u pd=10.58u
 xncastop ncas ncas ncasmid vss sg13_lv_nmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; ncas about 0.78 V
 xncasbottom ncasmid ncasmid vss vss sg13_lv_nmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
 * start-up
 xstartload kick vss vdd vdd sg13_lv_pmos w=0.3u l=10u as=0.087p ad=0.087p ps=1.18u pd=1.18u ; under 1 uA
-xstartsense kick vbu vss vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xstartkick fold kick vbu vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xstartsense kick refgate vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; same length as xref1, so it cannot turn on before the reference does
+xstartkick fold kick refgate vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
-* vcm: reference copy into two nMOS diodes and an rppd
-xvcmp vcmcasp fold vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.64p ad=4.64p ps=32.58u pd=32.58u
-xvcmcasp vcm pcas vcmcasp vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.8p ad=5.8p ps=40.58u pd=40.58u
-xrvcm vcm vcmtop vss rppd w=0.5u l=33u b=0 ; PTAT part
-xvcmtop vcmtop vcmtop vcmmid vss sg13_lv_nmos w=80u l=1u ng=16 as=23.2p ad=23.2p ps=160.6u pd=160.6u ; weak inversion, CTAT part
-xvcmbottom vcmmid vcmmid vss vss sg13_lv_nmos w=80u l=1u ng=16 as=23.2p ad=23.2p ps=160.6u pd=160.6u
+* vcm replica
+* A copy of the OTA input device at the pair's current density sits on an rppd drop that stands in
+* for the tail's saturation voltage plus margin. Under the constant-gm current both go as 1/(mu R),
+* so the tails keep their headroom from -40 to 85 C. No cascode on the source, to leave vsd at 1.08 V.
+xvcmp vcm fold vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=2.32p ad=2.32p ps=17.16u pd=17.16u
+xvcmin vcm vcm vcmtail vss sg13_lv_nmos w=1.25u l=0.13u as=0.3625p ad=0.3625p ps=3.08u pd=3.08u
+xrvcm vcmtail vss vss rppd w=0.5u l=40u b=0
 
-* tail mirror 1:2, cascoded from pcas
-xtaild1 taildcas1 idac vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=3.48p ad=3.48p ps=24.58u pd=24.58u ; vsg 0.6 V at 36 uA keeps idac high for the DAC
-xtaild2 taildcas2 idac vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=3.48p ad=3.48p ps=24.58u pd=24.58u
-xtailcd1 idac pcas taildcas1 vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=3.48p ad=3.48p ps=24.58u pd=24.58u ; mirror vsd 0.27 V on both sides
-xtailcd2 idac pcas taildcas2 vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=3.48p ad=3.48p ps=24.58u pd=24.58u
-xtailo1 tailocas1 idac vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=3.48p ad=3.48p ps=24.58u pd=24.58u
-xtailo2 tailocas2 idac vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=3.48p ad=3.48p ps=24.58u pd=24.58u
-xtailo3 tailocas3 idac vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=3.48p ad=3.48p ps=24.58u pd=24.58u
-xtailo4 tailocas4 idac vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=3.48p ad=3.48p ps=24.58u pd=24.58u
-xtailco1 itail pcas tailocas1 vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=3.48p ad=3.48p ps=24.58u pd=24.58u
-xtailco2 itail pcas tailocas2 vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=3.48p ad=3.48p ps=24.58u pd=24.58u
-xtailco3 itail pcas tailocas3 vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=3.48p ad=3.48p ps=24.58u pd=24.58u
-xtailco4 itail pcas tailocas4 vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=3.48p ad=3.48p ps=24.58u pd=24.58u
+* tail mirror 3:2, cascoded from pcas
+xtaild1 taildcas1 idac vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xtaild2 taildcas2 idac vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xtaild3 taildcas3 idac vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xtailcd1 idac pcas taildcas1 vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xtailcd2 idac pcas taildcas2 vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xtailcd3 idac pcas taildcas3 vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xtailo1 tailocas1 idac vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xtailo2 tailocas2 idac vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xtailco1 itail pcas tailocas1 vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xtailco2 itail pcas tailocas2 vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u
 
 * gain mirror 1:2, cascoded from pcas
 xgaind1 gaindcas1 idacgain vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=3.48p ad=3.48p ps=24.58u pd=24.58u

@@ -4,17 +4,16 @@
 .subckt ota inp inn out vbn vdd vss
 
 * input pair
-* 56u at 0.13u runs near 6 uA/um, so VGS stays near 0.5 V at VCM 0.6 V and the tail keeps about 0.1 V
-xm1 d1 inp tail vss sg13_lv_nmos w=56u l=0.13u ng=11 as=8.12p ad=8.12p ps=59.19u pd=59.19u
-xm2 out inn tail vss sg13_lv_nmos w=56u l=0.13u ng=11 as=8.12p ad=8.12p ps=59.19u pd=59.19u
+* 40u at 0.13u runs near 9 uA/um at code 16, the density that the bias reference and the vcm replica copy
+xm1 d1 inp tail vss sg13_lv_nmos w=40u l=0.13u ng=8 as=5.8p ad=5.8p ps=42.32u pd=42.32u
+xm2 out inn tail vss sg13_lv_nmos w=40u l=0.13u ng=8 as=5.8p ad=5.8p ps=42.32u pd=42.32u
 
 * mirror
-* 15u puts the mirror pole near its best (about 3 GHz), where the pair drain capacitance dominates
-xm3 d1 d1 vdd vdd sg13_lv_pmos w=15u l=0.13u ng=4 as=2.175p ad=2.175p ps=16.16u pd=16.16u
-xm4 out d1 vdd vdd sg13_lv_pmos w=15u l=0.13u ng=4 as=2.175p ad=2.175p ps=16.16u pd=16.16u
+xm3 d1 d1 vdd vdd sg13_lv_pmos w=30u l=0.13u ng=8 as=4.35p ad=4.35p ps=32.32u pd=32.32u
+xm4 out d1 vdd vdd sg13_lv_pmos w=30u l=0.13u ng=8 as=4.35p ad=4.35p ps=32.32u pd=32.32u
 
 * tail
-* 32 units of 5u/0.5u against 3 in the reference diode of active_inductor
-xm5 tail vbn vss vss sg13_lv_nmos w=160u l=0.5u ng=32 as=23.2p ad=23.2p ps=169.28u pd=169.28u
+* 60 units of 5u/0.5u against 3 in the reference diode of active_inductor
+xm5 tail vbn vss vss sg13_lv_nmos w=300u l=0.5u ng=60 as=43.5p ad=43.5p ps=317.4u pd=317.4u
 
 .ends ota
