@@ -187,59 +187,111 @@ def column(block, x0, x1, boxes, lower="m2", upper="m3"):
 
 def negative_conductance(layout):
     # sizes follow the schematic: finger width, length, fingers
-    diode = (5.0, 0.5, 3)
-    follower = (4.0, 0.13, 6)
-    feedback = (4.0, 0.13, 6)
-    sink = (5.0, 0.5, 6)
+    diode = (5.0, 0.5, 6)
+    pair = (4.0, 0.13, 4)
+    tail = (5.0, 0.5, 3)
+    upper = (0.5, 13.5)
+    lower = (0.5, 20.3)
+    coupling = (10.0, 10.0)
+    padding = (5.0, 5.0)
+    cascode_cap = (15.0, 15.0)
     gap = 2.0
 
     block = Block(layout, "negative_conductance")
 
-    # gain reference and sink
+    # gain reference and the two tails
     reference = Mos(block, "nmos", *diode, 0, 0)
-    tail = Mos(block, "nmos", *sink, reference.right + gap, 0)
-    bars = [reference.gate("top"), tail.gate("top")]
+    tails = [Mos(block, "nmos", *tail, reference.right + gap, 0)]
+    tails.append(Mos(block, "nmos", *tail, tails[0].right + gap, 0))
+    bars = [device.gate("top") for device in [reference] + tails]
     for centre in reference.strips[1::2]:
         block.box("m1", centre - 0.13, reference.y1, centre + 0.13, bars[0][3])
-    igain = block.box("m1", bars[0][0], bars[0][1], bars[1][2], bars[1][3])
-    ground = block.box("m2", reference.left, 0.2, tail.right, 2.2)
-    for device in (reference, tail):
+    igain = block.box("m1", bars[0][0], bars[0][1], bars[-1][2], bars[-1][3])
+    ground = block.box("m2", reference.left, 0.2, tails[-1].right, 2.2)
+    for device in [reference] + tails:
         device.drop(0, 0.2, 2.2)
-    sunk = tail.drop(1, 2.6, 4.8)
+    sunk = [device.drop(1, 2.6, 4.8) for device in tails]
 
-    # half pair on narrow rails
+    # half pair, each device over its own tail
+    # The two halves are translated copies, so follow and neg see the same wiring.
     high = 7.2
-    follower = Mos(block, "nmos", *follower, 0, high, wide=False)
-    feedback = Mos(block, "nmos", *feedback, follower.right + gap, high, wide=False)
-    sources = block.box("m2", follower.left, high + 0.2, feedback.right, high + 1.0)
-    for device in (follower, feedback):
-        device.drop(0, high + 0.2, high + 1.0)
-    supply = follower.drop(1, high + 2.6, high + 3.8)
-    output = feedback.drop(1, high + 2.6, high + 3.0)
-    driven, common = follower.gate("top"), feedback.gate("top")
-    right = max(tail.right, feedback.right)
+    halves = [Mos(block, "nmos", *pair, device.left, high, wide=False) for device in tails]
+    sources = [device.drop(0, high + 0.2, high + 1.0) for device in halves]
+    supply = halves[0].drop(1, high + 2.6, high + 3.8)
+    output = halves[1].drop(1, high + 2.6, high + 3.0)
+    driven, cascode = (device.gate("top") for device in halves)
+    middles = [(device.left + device.right) / 2 for device in tails]
 
-    # neg
-    middle = (tail.left + tail.right) / 2
-    column(block, middle - 0.25, middle + 0.25, [sunk, sources])
+    # follow and neg, down to the coupling cap below the tails
+    landing = (-2.6, -0.8)
+    for middle, low, high_band in zip(middles, sunk, sources):
+        column(block, middle - 0.25, middle + 0.25, [low, high_band])
+        block.box("m3", middle - 0.25, landing[0], middle + 0.25, low[3])
+    follow = block.via("m3", "tm1", middles[0] - 0.9, landing[0], middles[0] + 0.9, landing[1])
+    neg = block.via("m3", "m5", middles[1] - 0.9, landing[0], middles[1] + 0.9, landing[1])
+    centre = (middles[0] + middles[1]) / 2
+    couple = Capacitor(block, *coupling, centre - coupling[0] / 2, landing[0] - 1.6 - coupling[1])
+    block.box("tm1", follow[0], couple.top[3] - 1.0, follow[2], follow[3])
+    block.box("m5", neg[0], couple.bottom[3] - 1.0, neg[2], neg[3])
 
-    # y, in the gap
-    x0, x1 = follower.right + 0.7, follower.right + 1.15
+    # y, in the gap between the halves, up to its padding cap
+    x0, x1 = halves[0].right + 0.7, halves[0].right + 1.15
     block.box("m1", driven[0], driven[1], x1, driven[3])
     pad = block.via("m1", "m3", x0, driven[1], x1, driven[1] + 0.7)
     stub = block.box("m2", x0, output[1], output[2], output[3])
+    rise = block.via("m3", "tm1", x0 - 0.9, 14.0, x0 + 0.9, 15.8)
     y_wire = column(block, x0, x1, [stub, pad])
+    block.box("m3", x0, y_wire[1], x1, rise[3])
+    cy = Capacitor(block, *padding, rise[2] + 1.2, rise[1])
+    block.box("tm1", rise[0], rise[1], cy.top[0] + 3.0, rise[3])
+
+    # cascode divider, its junction at the bottom
+    # The top of RTOP sets the height of the vdd rail, which has to clear the y pad below it.
+    x = tails[1].right + 2.0
+    top_resistor = Resistor(block, "rhigh", *upper, x, -0.9)
+    bottom_resistor = Resistor(block, "rhigh", *lower, x + 2.0, -0.9)
+    junction = block.box("m1", top_resistor.low[0], top_resistor.low[1], bottom_resistor.low[2], top_resistor.low[3])
+    block.via("m1", "m2", *top_resistor.low)
+    drop = (tails[1].right + 0.45, tails[1].right + 0.95)
+    block.box("m1", cascode[0], cascode[1], drop[1], cascode[3])
+    block.box("m1", drop[0], cascode[1] - 0.6, drop[1], cascode[3])
+    block.via("m1", "m2", drop[0], cascode[1] - 0.6, drop[1], cascode[3])
+    block.box("m2", drop[0], junction[1], drop[1], cascode[3])
+
+    # vdd rail above the gates
+    rail = (top_resistor.high[1], top_resistor.high[3])
+    side = (halves[0].left - 1.0, halves[0].left - 0.4)
+    block.box("m2", side[0], supply[1], supply[2], supply[3])
+    block.box("m2", side[0], supply[1], side[1], rail[1])
+    vdd = block.box("m2", side[0], rail[0], top_resistor.high[2], rail[1])
+    block.via("m1", "m2", *top_resistor.high)
 
     # vss ring
-    ring = block.ring("ptap1", -1.5, -1.5, right + 1.5, common[3] + 1.5, 0.78)
-    block.via("m1", "m2", ground[0], ring[0][1], ground[2], ring[0][3])
-    block.box("m2", ground[0], ring[0][1], ground[2], ground[3])
+    right = bottom_resistor.x1 + 1.5
+    ring = block.ring("ptap1", -1.5, couple.bottom[1] - 1.5, right, cy.bottom[3] + 1.5, 0.78)
+    block.box("m1", bottom_resistor.high[0], bottom_resistor.high[1], bottom_resistor.high[2], ring[1][3])
+    block.box("m2", ring[2][0], ground[1], ground[2], ground[3])
+    block.via("m1", "m2", ring[2][0], ground[1], ring[2][2], ground[3])
+    block.via("m1", "m5", cy.bottom[0], ring[1][1], cy.bottom[2], ring[1][3])
+    block.box("m5", cy.bottom[0], cy.bottom[3] - 1.0, cy.bottom[2], ring[1][3])
+
+    # cascode decoupling, outside the ring
+    outside = ring[3][2]
+    hold = Capacitor(block, *cascode_cap, outside + 3.5, junction[1])
+    lift = block.via("m2", "tm1", outside + 0.6, junction[1], outside + 2.4, junction[1] + 1.8)
+    block.box("m2", drop[0], junction[1], lift[2], junction[3])
+    block.box("tm1", lift[0], lift[1], hold.top[0] + 3.0, lift[3])
+    ground = block.via("m1", "m5", ring[3][0], junction[1] + 6.0, ring[3][2], junction[1] + 9.0)
+    block.box("m5", ground[0], ground[1], hold.bottom[0] + 1.0, ground[3])
 
     block.label("m1", "vss", (ring[0][0] + ring[0][2]) / 2, (ring[0][1] + ring[0][3]) / 2)
-    block.label("m2", "vdd", (supply[0] + supply[2]) / 2, (supply[1] + supply[3]) / 2)
+    block.label("m2", "vdd", (vdd[0] + vdd[2]) / 2, (vdd[1] + vdd[3]) / 2)
     block.label("m3", "y", (y_wire[0] + y_wire[2]) / 2, (y_wire[1] + y_wire[3]) / 2)
-    block.label("m1", "vcm", (common[0] + common[2]) / 2, (common[1] + common[3]) / 2)
     block.label("m1", "igain", (igain[0] + igain[2]) / 2, (igain[1] + igain[3]) / 2)
+
+    # The schematic keeps vcm as a port with nothing on it, so the layout gives it a bare pad.
+    common = block.box("m2", 0.0, cy.bottom[3] - 1.0, 1.0, cy.bottom[3])
+    block.label("m2", "vcm", (common[0] + common[2]) / 2, (common[1] + common[3]) / 2)
     return block
 
 
