@@ -299,28 +299,30 @@ def negative_conductance(layout):
 
 def ota(layout):
     # sizes follow the schematic: finger width, length, fingers in each half or instance
-    pair = (4.67, 0.13, 6)
-    mirror = (3.75, 0.13, 2)
-    tail = (5.0, 0.5, 16)
+    pair = (5.0, 0.13, 4)
+    mirror = (3.75, 0.13, 4)
+    tail = (5.0, 0.5, 15)
     space = 0.8
 
     block = Block(layout, "ota")
 
-    # tail
+    # tail in two rows, gates facing each other on one vbn bar
+    upper = 6.3
     sinks = [Mos(block, "nmos", *tail, 0, 0)]
     sinks.append(Mos(block, "nmos", *tail, sinks[0].right + space, 0))
+    sinks += [Mos(block, "nmos", *tail, device.left, upper) for device in sinks]
     width = sinks[1].right
-    bias = [device.gate("bottom") for device in sinks]
-    vbn = block.box("m1", bias[0][0], bias[0][1], bias[1][2], bias[1][3])
-    ground = block.box("m2", 0, 0.2, width, 2.3)
-    tail_low = block.box("m2", 0, 2.7, width, 4.8)
+    bias = [device.gate("top") for device in sinks[:2]] + [device.gate("bottom") for device in sinks[2:]]
+    vbn = block.box("m1", bias[0][0], bias[0][1], bias[1][2], bias[2][3])
+    grounds = [block.box("m2", 0, base + 0.2, width, base + 2.3) for base in (0, upper)]
+    tail_low = [block.box("m2", 0, base + 2.7, width, base + 4.8) for base in (0, upper)]
     for device in sinks:
-        device.drop(0, 0.2, 2.3)
-        device.drop(1, 2.7, 4.8)
+        device.drop(0, device.y0 + 0.2, device.y0 + 2.3)
+        device.drop(1, device.y0 + 2.7, device.y0 + 4.8)
 
     # input pair, ABBA between dummies
     # d1 and out load the gyrator, so their rails are narrow and kept apart from the others.
-    y = 7.0
+    y = upper + tail[0] + 2.0
     finger = pair[0]
     widths = [span(pair[2], pair[1])] * 4 + [span(2, pair[1])] * 2
     x = (width - sum(widths) - 5 * space) / 2
@@ -401,14 +403,16 @@ def ota(layout):
     centre = width / 2
     for device in a:
         middle = (device.left + device.right) / 2
-        column(block, middle - 0.6, middle + 0.6, [tail_low, tail_high])
+        column(block, middle - 0.6, middle + 0.6, tail_low + [tail_high])
     d1_wire = column(block, centre - 1.4, centre - 1.0, [d1_low, d1_gate, d1_high])
     out_wire = column(block, centre + 1.0, centre + 1.4, [out_low, out_high])
 
     # vss ring and dummies
-    ring = block.ring("ptap1", -1.5, -2.0, width + 1.5, well_top + 1.0, 0.78)
-    block.via("m1", "m2", ground[0], ring[0][1], ground[2], ring[0][3])
-    block.box("m2", ground[0], ring[0][1], ground[2], ground[3])
+    ring = block.ring("ptap1", -1.5, -1.5, width + 1.5, well_top + 1.0, 0.78)
+    for ground in grounds:
+        block.box("m2", ring[2][0], ground[1], ring[3][2], ground[3])
+        for side in ring[2:]:
+            block.via("m1", "m2", side[0], ground[1], side[2], ground[3])
     for device, side in zip(dummies, ring[2:]):
         bar = gates[id(device)]
         block.box("m1", min(bar[0], side[0]), bar[1], max(bar[2], side[2]), bar[3])
@@ -425,72 +429,102 @@ def ota(layout):
 # varactor
 
 def varactor(layout):
-    # sizes follow the schematic
-    pair = (5.0, 0.5, 26)
+    # sizes follow the schematic: fingers in each device of a pair and its centre, rows from the bottom
+    finger, length = 5.0, 0.5
+    rows = [(13, "centre3"), (6, "centre1"), (3, "centre2")]
     coupling = (44.7, 44.7)
-    fixed = (16.9, 16.9)
+    fixed = (16.6, 16.6)
     outer = (0.5, 8.5)
     feed = (0.5, 10.0)
-    lower = (0.5, 8.5)
+    upper = (0.5, 15.0)
+    middle = (0.5, 10.0)
+    lower = (0.5, 18.0)
     gap = 4.0
+    pitch = finger + 2.0
 
     block = Block(layout, "varactor")
-    width = span(pair[2], pair[1])
 
-    # pair mirrored about x = 0
-    left = Mos(block, "nmos", *pair, -gap / 2 - width, 0)
-    right = Mos(block, "nmos", *pair, gap / 2, 0)
-    bars = [left.gate("top"), right.gate("top")]
-    centre_bar = block.box("m1", bars[0][0], bars[0][1], bars[1][2], bars[1][3])
-    outa_rail, outb_rail = (device.drop(0, 0.2, pair[0] - 0.2) for device in (left, right))
-    for device in (left, right):
-        device.drop(1, 0.2, pair[0] - 0.2)
+    # pairs, each mirrored about x = 0 and joined at its own centre bar
+    pairs, bars, outa_bands, outb_bands = [], {}, [], []
+    for k, (fingers, centre) in enumerate(rows):
+        y = k * pitch
+        width = span(fingers, length)
+        left = Mos(block, "nmos", finger, length, fingers, -gap / 2 - width, y)
+        right = Mos(block, "nmos", finger, length, fingers, gap / 2, y)
+        gates = [left.gate("top"), right.gate("top")]
+        bars[centre] = block.box("m1", gates[0][0], gates[0][1], gates[1][2], gates[1][3])
+        for device, bands in ((left, outa_bands), (right, outb_bands)):
+            bands.append(device.drop(0, y + 0.2, y + finger - 0.2))
+            device.drop(1, y + 0.2, y + finger - 0.2)
+        pairs.append((left, right))
+    left, right = pairs[0]
+    column(block, -gap / 2 - 2.5, -gap / 2 - 0.5, outa_bands)
+    column(block, gap / 2 + 0.5, gap / 2 + 2.5, outb_bands)
 
-    # bias resistors
-    top = -2.0
+    # bias resistors, tops aligned
+    # The ends that join sit side by side: vvar above RC1 and RTOP, centre2 below RTOP and RMID,
+    # centre3 above RMID and RBOTTOM. Only centre1 leaves from a lower pad on its own.
+    top = -3.0
     ra = Resistor(block, "rhigh", *outer, left.left + 1.0, top - outer[1])
     rb = Resistor(block, "rhigh", *outer, right.right - 1.0 - outer[0], top - outer[1])
-    rc = Resistor(block, "rhigh", *feed, -1.25, top - feed[1])
-    rd = Resistor(block, "rhigh", *lower, 0.75, top - lower[1])
-    centre = block.box("m1", rc.high[0], rc.high[1], rd.high[2], rd.high[3])
-    block.box("m1", -0.5, centre[1], 0.5, centre_bar[3])
-    for resistor, rail in ((ra, outa_rail), (rb, outb_rail)):
+    rc1, rtop, rmid, rbottom = (Resistor(block, "rhigh", *size, x, top - size[1])
+                                for size, x in ((feed, -3.25), (upper, -1.25), (middle, 0.75), (lower, 2.75)))
+    vvar = block.box("m1", rc1.high[0], rc1.high[1], rtop.high[2], rc1.high[3])
+    block.box("m1", rmid.high[0], rmid.high[1], rbottom.high[2], rmid.high[3])
+    block.box("m1", rtop.low[0], rtop.low[1], rmid.low[2], rtop.low[3])
+    block.box("m1", rmid.low[0], rtop.low[1], rmid.low[2], rmid.low[3])
+    for resistor, band in ((ra, outa_bands[0]), (rb, outb_bands[0])):
         block.via("m1", "m2", *resistor.high)
-        block.box("m2", resistor.high[0], resistor.high[1], resistor.high[2], rail[3])
+        block.box("m2", resistor.high[0], resistor.high[1], resistor.high[2], band[3])
+
+    # centre wires down the middle, each onto its own bar
+    # centre1 steps left below the pairs to pass between RC1 and RTOP.
+    jog = (-1.6, -1.2)
+    wires = {"centre1": -1.0, "centre2": 0.0, "centre3": 1.0}
+    for centre, x in wires.items():
+        bar = bars[centre]
+        bottom = {"centre1": jog[0], "centre2": rtop.low[1], "centre3": rmid.high[1]}[centre]
+        block.box("m2", x - 0.2, bottom, x + 0.2, bar[3])
+        onto_bar(block, x - 0.2, x + 0.2, bar)
+    block.box("m2", -2.2, jog[0], -0.8, jog[1])
+    block.box("m2", -2.2, rc1.low[1], -1.8, jog[1])
+    block.box("m2", rc1.low[0], rc1.low[1], -1.8, rc1.low[3])
+    block.via("m1", "m2", *rc1.low)
+    block.via("m1", "m2", -0.2, rtop.low[1], 0.2, rtop.low[3])
+    block.via("m1", "m2", 0.8, rmid.high[1], 1.2, rmid.high[3])
 
     # vss ring
-    bottom = top - feed[1] - 1.6
-    ring = block.ring("ptap1", left.left - 1.5, bottom, right.right + 1.5, pair[0] + 1.5, 0.78)
-    for resistor in (ra, rb, rd):
+    bottom = min(resistor.low[1] for resistor in (ra, rb, rbottom)) - 1.6
+    ring = block.ring("ptap1", left.left - 1.5, bottom, right.right + 1.5, (len(rows) - 1) * pitch + finger + 1.5, 0.78)
+    for resistor in (ra, rb, rbottom):
         block.box("m1", resistor.low[0], ring[0][1], resistor.low[2], resistor.low[3])
-    vvar = block.via("m1", "m2", *rc.low)
 
-    # caps
-    base = ring[1][3] + 6.0
-    cc1 = Capacitor(block, *coupling, -fixed[0] / 2 - 3.0 - coupling[0], base)
-    cc2 = Capacitor(block, *coupling, fixed[0] / 2 + 3.0, base)
-    cfix = Capacitor(block, *fixed, -fixed[0] / 2, base)
+    # caps: the DC blocks either side of the ring, Cfix above it
+    floor = ring[0][1] + 0.6
+    cc1 = Capacitor(block, *coupling, ring[2][0] - 3.6 - coupling[0], floor)
+    cc2 = Capacitor(block, *coupling, ring[3][2] + 3.6, floor)
+    cfix = Capacitor(block, *fixed, -fixed[0] / 2, ring[1][3] + 2.6)
 
-    # outa
+    # outa, out to Cc1 on Metal5 and up to Cfix on TopMetal1
+    rail = outa_bands[0]
     x0 = left.left + 0.5
-    block.via("m2", "m5", x0, outa_rail[1], x0 + 6.0, outa_rail[3])
-    block.box("m5", x0, outa_rail[1], x0 + 6.0, cc1.bottom[1])
-    block.box("m5", x0, cc1.bottom[1] - 4.5, cfix.bottom[0] - 1.5, cc1.bottom[1] - 2.5)
-    drop = block.via("m5", "tm1", cfix.bottom[0] - 4.5, cc1.bottom[1] - 4.5, cfix.bottom[0] - 1.5, cc1.bottom[1] - 2.5)
-    block.box("tm1", drop[0], drop[1], cfix.top[0] + 3.0, drop[3])
-    block.box("tm1", cfix.top[0], drop[1], cfix.top[0] + 3.0, cfix.top[1] + 3.0)
+    block.via("m2", "m5", x0, rail[1], x0 + 3.5, rail[3])
+    block.box("m5", cc1.bottom[2] - 1.0, rail[1], x0 + 3.5, rail[3])
+    block.via("m5", "tm1", x0, rail[1], x0 + 3.0, rail[3])
+    block.box("tm1", x0, rail[1], x0 + 3.0, cfix.top[1] + 3.0)
+    block.box("tm1", x0, cfix.top[1], cfix.top[0] + 3.0, cfix.top[1] + 3.0)
 
-    # outb
+    # outb, up to Cfix on Metal5 and out to Cc2 on TopMetal1
+    rail = outb_bands[0]
     x1 = right.right - 0.5
-    block.via("m2", "m5", x1 - 6.0, outb_rail[1], x1, outb_rail[3])
-    block.box("m5", x1 - 6.0, outb_rail[1], x1, cc2.bottom[1] - 3.0)
-    block.box("m5", cfix.bottom[2] - 3.0, cc2.bottom[1] - 5.5, x1, cc2.bottom[1] - 3.0)
-    block.box("m5", cfix.bottom[2] - 3.0, cc2.bottom[1] - 5.5, cfix.bottom[2], cfix.bottom[1])
-    rise = block.via("m5", "tm1", x1 - 3.0, cc2.bottom[1] - 5.5, x1, cc2.bottom[1] - 3.0)
-    block.box("tm1", rise[0], rise[1], rise[2], cc2.top[1] + 3.0)
+    block.via("m2", "m5", x1 - 3.5, rail[1], x1, rail[3])
+    block.box("m5", x1 - 3.5, rail[1], x1, cfix.bottom[1] + 3.0)
+    block.box("m5", cfix.bottom[2] - 1.0, cfix.bottom[1], x1, cfix.bottom[1] + 3.0)
+    block.via("m5", "tm1", x1 - 3.0, rail[1], x1, rail[3])
+    block.box("tm1", x1 - 3.0, rail[1], cc2.top[0] + 3.0, rail[3])
 
     block.label("m1", "vss", (ring[0][0] + ring[0][2]) / 2, (ring[0][1] + ring[0][3]) / 2)
-    block.label("m2", "vvar", (vvar[0] + vvar[2]) / 2, (vvar[1] + vvar[3]) / 2)
+    block.label("m1", "vvar", (vvar[0] + vvar[2]) / 2, (vvar[1] + vvar[3]) / 2)
     block.label("tm1", "p2", (cc1.top[0] + cc1.top[2]) / 2, (cc1.top[1] + cc1.top[3]) / 2)
     block.label("m5", "x", cc2.bottom[2] - 0.3, (cc2.bottom[1] + cc2.bottom[3]) / 2)
     return block
