@@ -38,8 +38,12 @@ SETTLE_NODES = ["xdut.vbu", "xdut.itail", "xdut.vcm", "xdut.ild"]
 
 # Thin-oxide nodes probed in the ring bench: (gate, channel) pairs inside the macro.
 OXIDE_PAIRS = [
-    ("xdut.xvaractor.centre", "xdut.xvaractor.outa"),
-    ("xdut.xvaractor.centre", "xdut.xvaractor.outb"),
+    ("xdut.xvaractor.centre1", "xdut.xvaractor.outa"),
+    ("xdut.xvaractor.centre1", "xdut.xvaractor.outb"),
+    ("xdut.xvaractor.centre2", "xdut.xvaractor.outa"),
+    ("xdut.xvaractor.centre2", "xdut.xvaractor.outb"),
+    ("xdut.xvaractor.centre3", "xdut.xvaractor.outa"),
+    ("xdut.xvaractor.centre3", "xdut.xvaractor.outb"),
     ("xdut.x", "xdut.xinductor.xota1.tail"),
     ("xdut.vcm", "xdut.xinductor.xota1.tail"),
     ("xdut.vcm", "xdut.xinductor.xota2.tail"),

@@ -11,9 +11,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from trim import spice  # noqa: E402
 
-# Phase of S31 at 2.44 GHz, V_VAR 0.6 V, code 16, typical schematic at 27 C and nominal supplies.
-# Fixed once after the first cut; never recompute it from a later circuit.
-REFERENCE_DEG = -146.6
+# Phase of S31 at 2.44 GHz, V_VAR 0.6 V, phase and gain codes 16, typical schematic at 27 C and
+# nominal supplies. Fixed again from the revised load before the core was drawn (it was -146.6 on the
+# first cut); never recompute it from a later circuit.
+REFERENCE_DEG = 84.8
 
 # Target of the gain step: |S31| at 2.44 GHz and V_VAR 0.6 V, the middle of the -5 to -1 dB window.
 GAIN_TARGET_DB = -3.0
