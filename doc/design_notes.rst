@@ -207,3 +207,50 @@ left as it is.
 
 **One-point sweeps.** ngspice gives one frequency for ``sp lin 2`` over a 1 MHz span, and indexing
 the result fails. The trim deck sweeps three points around 2.44 GHz and takes the middle one.
+
+Layout
+------
+
+**The 81.6 um MIM capacitors exceed the kit's largest device.** One cap_cmim may cover at most
+5625 um2 (rule MIM.g), and the 10 pF blocks of the circulator cover 6659 um2. Each is drawn as two
+57.7 um halves in parallel, which LVS merges back into one device.
+
+**Metal1 notches at the tap-ring corners.** The tap PCells inset their Metal1, which left notches at
+the ring's corners (M1.b). The ring is now covered with Metal1 all round.
+
+**TopMetal1 spacing in the varactor.** The outa wire ran 1.29 um from Cc1's top plate, where the
+rule asks for 1.64 um. It was moved 2 um lower.
+
+**Doubled Via2 in the circulator.** Two misaligned Via2 arrays sat on each load-gate filter pad
+(V2.b). The pad now carries Via1 only and the column adds the Via2.
+
+**ild shorted to vddhv.** The ild riser overlapped the load diode's supply band. It now runs outside
+the band.
+
+**Floating pair dummies.** The outer strips of the OTA's dummies were left open. One tie now runs
+across every strip, so LVS drops them as shorted devices.
+
+**Source bus resistance.** The first source bus was 2.1 um of Metal4, about 7 ohm end to end, with
+RS at one end, so branch 3's source saw about 6 ohm more than branch 1's against about 25 ohm of
+1/gm. Capacitance-only extraction does not show this. The bus is now Metal4 and Metal5, 6.1 um wide,
+with RS drawn as two halves, one at each end.
+
+**The capacitors' bottom plates load the circulator's ports.** Extraction adds 137 fF on port1
+(Cb1 and CF2), 74 fF on p2 (CF3), 57 fF on rfout (Cb3) and 54 fF on port3 (CF1). The extracted
+circulator alone gave S11, S22 and S33 of -8.21, -12.75 and -8.33 dB against -10.21, -15.08 and
+-9.92 dB on the schematic, with S21 and S32 within 0.13 dB (``circulator_sp`` at tt).
+
+**Layout capacitance at the gyrator detuned the load.** With the first-cut OTA and varactor drawn,
+the |Z| peak at node x moved from 2.60 GHz on the schematic to 2.13 GHz with all four cells
+extracted (2.33 GHz with the OTA alone), from a scratch deck at codes 15 and 16. The held code ran
+to the end of the DAC and the range at tt fell to 3.55 degrees (``sp`` at tt, extracted). Narrower
+rails cut d1 from about 23 to 15 fF and the OTA output from about 17 to 11 fF. What remains is
+mostly coupling between interleaved fingers, and 19 fF on x from Cc2's bottom plate, which the
+schematic's terminal order puts on x.
+
+**An unconnected port stopped LVS.** The gain cell's vcm port has no device on it, and LVS refused
+to run with "port vcm has no label". The layout gives it a labelled floating pad.
+
+**Resized varactor pairs shorted outa to outb.** When the widest pair shrank from 26 to 13 fingers,
+the old outa riser on Metal5 landed under Cfix, whose bottom plate is outb. The caps were moved
+beside the ring, which removed the riser and brought the cell from 10974 to 8497 um2.

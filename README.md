@@ -3,25 +3,27 @@
 comshift is a trimmed, all-active reflective-type variable phase shifter hard macro for one receive
 channel of a 2.4 GHz MIMO beamforming radio, on IHP SG13G2. A wave entering port 1 of a three-nMOS
 active circulator leaves at the internal port 2, reflects off a series LC load and returns through
-the circulator to port 3. The load is a MOS varactor pair tuned by V_VAR in series with a gyrator
-active inductor of two OTAs, so the reflection phase is pi - 2 atan((wL - 1/(wC))/Z0). A 5-bit DAC
-sets the OTA tail currents, and a production trim at 27 C puts every die on one phase at
-V_VAR = 0.6 V. The technique follows Zheng and Saavedra, "An Ultra-Compact CMOS Variable Phase
-Shifter for 2.4-GHz ISM Applications", IEEE Transactions on Microwave Theory and Techniques, 2008,
-Section II.
+the circulator to port 3. The load is three MOS varactor pairs tuned by V_VAR in series with a
+gyrator active inductor of two OTAs, so the reflection is (ZL - Z0)/(ZL + Z0) with
+ZL = R + j(wL - 1/(wC)), whose phase is pi - 2 atan((wL - 1/(wC))/Z0) when R is zero. A trimmed
+negative conductance at the gyrator's inner node y sets R. Two 5-bit DACs set the OTA tail currents
+(phase code TRIM) and the negative conductance's current (gain code GAIN), and a production trim at
+27 C puts every die on one phase at V_VAR = 0.6 V and then on one gain. The technique follows Zheng
+and Saavedra, "An Ultra-Compact CMOS Variable Phase Shifter for 2.4-GHz ISM Applications", IEEE
+Transactions on Microwave Theory and Techniques, 2008, Section II.
 
 ```
                  VDDHV 3.3 V                        VDD 1.2 V
  RFIN --Cb1--+-----------------+ P2  Cc1 +----------+ Cc2  X +-------------------+
   (port 1)   |   circulator    |---||----| varactor |--||----| active inductor   |
  RFOUT --Cb3-+ M1 M2 M3 ring   |         | pair     |        | OTA1, OTA2        |
-  (port 3)   +--------^--------+         +----^-----+        +---------^---------+
-                      | load bias             | VVAR                   | tails
- IREF ------------> bias mirrors <---- trim DAC <---- TRIM[4:0] <---- trim_ctrl
+  (port 3)   +--------^--------+         +----^-----+        | gain cell at Y    |
+                      | load bias             | VVAR         +---------^---------+
+ IREF ------------> bias mirrors <---- trim DACs <--- TRIM, GAIN <-- trim_ctrl  | tails, gain current
                                                           SCLK SDI SUPD RST_N -> SDO
 ```
 
-## Set-up and the two main commands
+## Set-up and the main commands
 
 The machine needs ngspice with XSPICE and d_cosim, Icarus Verilog, Python 3 with pytest, the IHP
 SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which this project
@@ -29,12 +31,17 @@ needs and does not contain. Only the last line `SIGNOFF PASS` of `signoff run` c
 off; `SIGNOFF OPEN` means every failure is on the list in `signoff/pending`.
 
 ```
+make layout  # draw the core's leaf cells into build/gds (needs $PYTHON_EXE with the klayout module)
 make sp      # typical S-parameter sweep: trim, then phase and S31 against V_VAR
 make test    # the tests that CI runs
 ```
 
-`.ci/run` installs what it uses, builds the trim register for ngspice, runs `make test`, then
-`signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+`.ci/run` installs what it uses, builds the trim register for ngspice, draws the core, runs
+`make test`, then `signoff run` on each configuration in `signoff/` (comshift.toml for the macro,
+core.toml for DRC, LVS and one row on the drawn cells alone), and prints `signoff/pending`.
+
+The trim register takes ten bits on SDI, MSB first, the phase code and then the gain code, and
+copies both into their latches on a rising SCLK edge while SUPD is high. RST_N sets both codes to 16.
 
 ## Results at typical
 
@@ -90,10 +97,11 @@ stand-in, not the inductor.
 
 | Folder | What it holds |
 |---|---|
-| circuits/ | one subcircuit a file: circulator, varactor, ota, active_inductor, trim_dac, bias, and the top comshift |
+| circuits/ | one subcircuit a file: circulator, varactor, ota, active_inductor, negative_conductance, trim_dac, bias, and the top comshift |
+| layout/ | the klayout.db script that draws the core's leaf cells, and the script that draws doc/layout_core.png |
 | rtl/ | trim_ctrl, the serial trim register |
 | benches/ | block decks, the command benches (`comshift_bench.py`) and their testbench circuits in `decks/` |
 | trim/ | the production trim script and its ngspice deck handling |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
-| tests/ | pytest tests; their inputs in `tests/cases/` |
-| doc/ | design review table and design notes |
+| tests/ | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| doc/ | design review table, design notes and the layout picture |
