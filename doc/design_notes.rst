@@ -67,6 +67,17 @@ with both codes held.
      - tt, ff_cold
      - -12.06 to -1.15 dB at tt, -8.31 to +9.78 dB at ff_cold and unstable
      - 26, 31 at tt
+   * - 3a
+     - band-limited source-coupled half pair, 40 um, reference fixed at the design's own code 16
+     - tt, ff_cold
+     - -8.1 to -2.8 dB at tt (range 174 degrees, K 2.9), but K -0.38 to -0.73 at ff_cold from gain
+       code 8 up
+     - hand runs of the sp deck
+   * - 3b
+     - the same at 16 um with a 37.5 fF pad at y (kept)
+     - tt, ff_cold
+     - -26.3 to -16.5 dB at tt, -18.7 to -12.0 dB at ff_cold, stable at both (K 3.89 and 3.67)
+     - 16, 31 at tt, 6, 31 at ff_cold
 
 Attempt 2 oscillated at ff_cold: S11 reached +23 dB and K -0.94, because at -40 C gain code 31
 drives the load's resistance below -Re(Z22), about -40 ohm. Two terms keep the row short. At the
@@ -74,6 +85,18 @@ ends of the tuning range the load sits far from resonance, its reflection is nea
 the two circulator passes alone, about -11.8 dB. And the trim reference of the first cut no longer
 put the load at resonance at V_VAR 0.6 V (|S31| -7.7 dB there, the peak of -1.15 dB at 1.2 V), so the
 gain step ran to code 31 at every corner.
+
+Attempt 3 band-limited the cell (split tails joined through 150 fF, so it fades below about 1 GHz)
+and biased its common gate from a divider at 0.6 VDD for tail headroom. At full strength it met the
+S31 window at tt but went unstable at ff_cold, because the fast die trims to phase codes 3 to 6,
+where the OTAs' gm is low and the cell's effect at x, which goes as 1/(gm1 gm2), is up to three times
+stronger. The kept size is stable at tt and ff_cold and meets admittance_x at tt (+1.36 mS, from
+-15.3), but it cancels too little of the inductor's own loss (+31 ohm at x at tt, +24 at ff_cold and
++49 at ss_hot with the cell's AC action off), and the gain DAC spans only 1.9 times its current, about
+15 ohm. About 20 ohm more net negative resistance at tt is missing, which needs the inductor's loss
+network cut by that much, or the cell's current to follow the OTA tail current so that it stays
+stable at the low phase codes. The row stays open with the analysis above; the best stable figure is
+attempt 3b's.
 
 **The gain range collapsed at 85 C.** A 32 um pair on a tail of three times the gain current moved
 R at x only from -4.1 to -5.4 ohm between gain codes 16 and 31 at 85 C, because the tail's drain sat
