@@ -43,55 +43,54 @@ core.toml for DRC, LVS and one row on the drawn cells alone), and prints `signof
 The trim register takes ten bits on SDI, MSB first, the phase code and then the gain code, and
 copies both into their latches on a rising SCLK edge while SUPD is high. RST_N sets both codes to 16.
 
-## Results at typical
+## Results
 
-Schematic figures (S). The whole-run table of every corner is left in
-`build/signoff/comshift/spec/table.md` by `make signoff`. The held trim code at typical is 15. Nothing is drawn yet, so no figure is extracted, although the
-specification asks for extracted figures on the RF rows.
+The macro's RF and trim rows are judged on the extracted core: the circulator, the varactor, the
+OTAs and the gain cell are drawn by `layout/core.py`, pass DRC and LVS (`signoff run
+signoff/core.toml`, SIGNOFF PASS), and their capacitance-only extractions replace their schematics
+in every bench of `signoff/comshift.toml`. The extracted core does not work yet. Layout capacitance
+at the gyrator's nodes pulls node x's self-resonance down to 2.2 to 2.7 GHz, the load's resistance
+at 2.44 GHz rises to 64 to 158 ohm, and the phase DAC runs to its end without reaching the trim
+reference. The schematic of the same circuit tunes over 139.7 degrees at tt. Every unmet row stands in
+`signoff/pending` with its figure.
 
 | Figure | Typical | Worst corner | Limit | Run |
 |---|---|---|---|---|
-| Phase tuning range at 2.44 GHz, V_VAR 0 to 1.2 V | 131.5 deg | 23.9 deg (ss_cold) | at least 90 deg | sp |
-| S31 over the tuning range | -15.0 to -11.5 dB | -32.3 dB (ss_hot) | -5 to -1 dB | sp |
-| Largest S11, 2.40 to 2.48 GHz | -8.3 dB | -8.1 dB (ss_cold) | at most -7 dB | sp |
-| Least Rollett K, 1 to 5 GHz | 3.88 | 3.67 (ff_cold) | above 1 | sp |
-| Largest \|delta\|, 1 to 5 GHz | 0.28 | 0.31 (ss_hot) | below 1 | sp |
-| Trim residual at 27 C | 1.0 deg (code 15) | 7.0 deg (ff_cold) | at most 5 deg | sp |
-| Phase sigma after trim, 30 samples | 2.73 deg | | at most 3 deg | trim |
-| Phase sigma before trim, 30 samples | 27.5 deg | | printed | trim |
-| Largest step between codes, 30 samples | 24.4 deg | | project row, 10 deg | trim |
-| Phase span in the whole-circuit transient | 143.6 deg | 20.2 deg (ss_cold) | at least 90 deg | tran |
-| Ringing after a kick, ports terminated | 0.0006 mV | 0.002 mV (ff_cold) | at most 1 mV | ring |
-| Start-up after supply ramps | 332 ns | 507 ns (ss_hot) | at most 1000 ns | ring |
-| Largest thin-oxide voltage during ramps | 1.02 V | 1.08 V (ss_cold) | 1.32 V | ring |
-| Gyrator ring-down, late over early window | 0.002 | 0.014 (ff_cold) | at most 0.5 | ai |
-| Power from both supplies | 34.5 mW | | at most 40 mW | power |
-| Input P1dB (stretch) | -31.8 dBm | | at least -10 dBm | p1db |
-| Noise figure from .noise (stretch) | 29.7 dB | | at most 20 dB | noise |
+| Phase tuning range at 2.44 GHz, V_VAR 0 to 1.2 V (E) | 39.4 deg | 2.1 deg (ss_hot) | at least 90 deg | sp |
+| Same, schematic (S) | 139.7 deg | | | sp, schematic |
+| S31 over the tuning range (E) | -22.5 to -19.0 dB | -22.5 dB (tt) | -5 to -1 dB | sp |
+| Largest S11, 2.40 to 2.48 GHz (E) | -7.4 dB | -6.1 dB (ss_hot) | at most -7 dB | sp |
+| Least Rollett K, 1 to 5 GHz (E) | 3.85 | 3.61 (ff_cold) | above 1 | sp |
+| Largest \|delta\|, 1 to 5 GHz (E) | 0.42 | 0.45 (ss_hot) | below 1 | sp |
+| Trim residual at 27 C (E) | 96.8 deg | 116.6 deg (ss_hot, ss_cold) | at most 5 deg | sp |
+| Largest phase slope over the mean slope (E) | 3.03 | | project row, 2 at tt | sp |
+| Phase sigma after trim, first 12 of 30 samples (E) | about 9.5 deg | | at most 3 deg | trim |
+| Largest step between codes, first 12 of 30 samples (E) | 25.6 deg | | project row, 10 deg | trim |
+| Core area from LVS, four drawn cells | 63,095 um2 | | reported | core |
+| Extracted circulator alone, S21 at 2.44 GHz | -5.95 dB | -6.34 dB (ss_hot) | project row, at least -8 dB | core |
 
-Every figure is from `signoff run signoff/comshift.toml` on 2026-12-22 (the first cut), except the
-P1dB, which is from `signoff sim signoff/comshift.toml p1db --corner tt` after its sweep was moved
-down to start at -50 dBm. The noise figure takes the input-referred density of ngspice's .noise; we
-have not checked that the kit's poly resistors make noise in it. The model agreement,
-logic bench and flow rows are not built yet. Every unmet row stands in `signoff/pending` with its figure.
+The sp and trim figures are from `signoff run signoff/comshift.toml` on 2026-12-23, which was stopped
+once its sp bench and 12 of its 30 trim samples had run; the table in
+`build/signoff/comshift/spec/table.md` holds a whole run. The schematic range is from `signoff sim
+signoff/comshift.toml sp --corner tt` on the same load circuits, before the drawn cells were entered
+and with the first cut's trim reference (-146.6 degrees, held code 20). The
+core rows are from `signoff run signoff/core.toml`. The tone transients (function rows), the power,
+P1dB and noise benches were not run on this circuit in this session.
 
 Block figures at typical, from `signoff sim signoff/comshift.toml BENCH --corner tt`:
 
 | Block | Figure | Value | Bench |
 |---|---|---|---|
-| circulator | S21, S32 at 2.44 GHz | -5.87, -5.86 dB | circulator_sp |
-| circulator | S31 (isolation), worst S13 over 1 to 5 GHz | -29.2, -11.5 dB | circulator_sp |
-| circulator | S11, S22, S33 | -10.2, -15.1, -9.9 dB | circulator_sp |
+| circulator, extracted | S21, S32 at 2.44 GHz | -5.95, -5.99 dB | circulator_sp |
+| circulator, extracted | S11, S22, S33 | -8.21, -12.75, -8.33 dB | circulator_sp |
+| circulator, extracted | S31 (isolation), worst S13 over 1 to 5 GHz | -28.4, -11.6 dB | circulator_sp |
 | circulator | current from 3.3 V | 10.2 mA | circulator_sp |
-| LC load | L at code 16 | 8.40 nH | ai_load |
-| LC load | reactance at V_VAR 0, 0.6, 1.2 V | -36.3, +1.9, +36.4 ohm | ai_load |
-| LC load | least Re(Z) at port 2, 1 to 5 GHz, codes 0, 16, 31 | 4.9, 2.5, 2.2 ohm | ai_load |
-| trim DAC | tail current at codes 0, 16, 31 | 76.1, 111.9, 145.3 uA | dac_codes |
-| trim DAC | DNL | 0.0013 LSB | dac_codes |
-| bias | tail current at code 16 at -40, 27, 85 C | 79.1, 111.9, 146.8 uA | bias_temp |
-The LC load is simulated with ideal tail currents of 76, 100 and 145 uA in its bench, so its code
-labels are nominal. The DAC and bias benches load the tail output with a diode-connected nMOS
-stand-in, not the inductor.
+| LC load at the held codes, schematic | R at V_VAR 0, 0.6, 1.2 V | 17.5, 21.0, 23.4 ohm | sp |
+| LC load at the held codes, schematic | X at V_VAR 0, 0.6, 1.2 V | -58.2, -19.6, +2.6 ohm | sp |
+| LC load at the held codes, schematic | self-resonance of node x | 3.35 GHz | sp |
+
+The load figures come from the sp bench's load deck at the codes that the trim held with the first
+cut's reference, before the reference was fixed again.
 
 ## Layout of the repository
 
