@@ -297,6 +297,19 @@ def negative_conductance(layout):
 
 # ota
 
+def abba_row(block, kind, finger, length, fingers, dummy_fingers, y, width, space):
+    """Dummy, A, B, B, A, dummy in one row, centred in the cell."""
+    widths = [span(fingers, length)] * 4 + [span(dummy_fingers, length)] * 2
+    x = (width - sum(widths) - 5 * space) / 2
+    row = []
+    for name in ["dummy", "a", "b", "b", "a", "dummy"]:
+        device = Mos(block, kind, finger, length, dummy_fingers if name == "dummy" else fingers, x, y, wide=False)
+        device.name = name
+        row.append(device)
+        x = device.right + space
+    return row
+
+
 def ota(layout):
     # sizes follow the schematic: finger width, length, fingers in each half or instance
     pair = (5.0, 0.13, 4)
@@ -324,14 +337,7 @@ def ota(layout):
     # d1 and out load the gyrator, so their rails are narrow and kept apart from the others.
     y = upper + tail[0] + 2.0
     finger = pair[0]
-    widths = [span(pair[2], pair[1])] * 4 + [span(2, pair[1])] * 2
-    x = (width - sum(widths) - 5 * space) / 2
-    row = []
-    for name in ["dummy", "a", "b", "b", "a", "dummy"]:
-        device = Mos(block, "nmos", finger, pair[1], 2 if name == "dummy" else pair[2], x, y, wide=False)
-        device.name = name
-        row.append(device)
-        x = device.right + space
+    row = abba_row(block, "nmos", finger, pair[1], pair[2], 2, y, width, space)
     a, b, dummies = [d for d in row if d.name == "a"], [d for d in row if d.name == "b"], [row[0], row[-1]]
     bands = [(y + 0.1, y + 0.9), (y + 2.0, y + 2.4), (y + 3.75, y + 4.15)]
     tail_high = block.box("m2", a[0].left, *bands[0][:1], a[1].right, bands[0][1])
@@ -363,14 +369,7 @@ def ota(layout):
     # mirror, ABBA between dummies
     y = top + 3.2
     finger = mirror[0]
-    widths = [span(mirror[2], mirror[1])] * 4 + [span(1, mirror[1])] * 2
-    x = (width - sum(widths) - 5 * space) / 2
-    loads = []
-    for name in ["dummy", "a", "b", "b", "a", "dummy"]:
-        device = Mos(block, "pmos", finger, mirror[1], 1 if name == "dummy" else mirror[2], x, y, wide=False)
-        device.name = name
-        loads.append(device)
-        x = device.right + space
+    loads = abba_row(block, "pmos", finger, mirror[1], mirror[2], 1, y, width, space)
     la, lb = [d for d in loads if d.name == "a"], [d for d in loads if d.name == "b"]
     bands = [(y + 0.3, y + 0.7), (y + 1.6, y + 2.0), (y + 2.9, y + finger - 0.1)]
     out_high = block.box("m2", lb[0].left, bands[0][0], lb[1].right, bands[0][1])
