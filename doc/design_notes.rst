@@ -271,6 +271,15 @@ rails cut d1 from about 23 to 15 fF and the OTA output from about 17 to 11 fF. W
 mostly coupling between interleaved fingers, and 19 fF on x from Cc2's bottom plate, which the
 schematic's terminal order puts on x.
 
+**The revised load collapses once extracted too.** With the revised OTA, varactor and gain cell
+drawn, the sp bench on the extracted core gave node x's self-resonance at 2.73 GHz at tt (3.35 GHz
+on the schematic), a load resistance of 64 to 108 ohm at the held codes, and a tuning range of 39.4
+degrees at tt, 27.4 at ff_cold, 2.1 at ss_hot and 3.7 at ss_cold, with the phase DAC at an end code
+(``signoff run signoff/comshift.toml``, sp). The capacitance that the layout adds on y, d1 and the
+OTA output raises L and brings the self-resonance down to the band, where the inductor's loss
+climbs. Not fixed yet. The tail ratio in active_inductor, which is not drawn, can re-centre L for the
+extracted capacitance without a redraw, and the trim range then needs checking at ff and ss.
+
 **An unconnected port stopped LVS.** The gain cell's vcm port has no device on it, and LVS refused
 to run with "port vcm has no label". The layout gives it a labelled floating pad.
 
