@@ -32,6 +32,7 @@ BOLTZMANN = 1.380649e-23
 RAMP_WINDOW = 3e-6
 KICK_AT = 2e-9
 KICK_PLACES = ["x", "p2", "rf"]
+AI_GAINS = [31]
 
 # Bias nodes that must settle to their healthy operating point after a ramp.
 SETTLE_NODES = ["xdut.vbu", "xdut.itail", "xdut.vcm", "xdut.ild"]
@@ -345,9 +346,10 @@ def run_ring(bench):
 def run_ai(bench):
     code = int(float(os.environ["SIGNOFF_CODE"]))
     vvar = float(os.environ["SIGNOFF_VVAR"])
-    # Gear at 2 ps keeps 50 points in a period of a 10 GHz mode, so such a mode would show.
+    # Gear at 2 ps keeps 50 points in a period of a 10 GHz mode, so such a mode would show. The kicks
+    # run at gain code 31 alone, the strongest negative conductance; the admittance rows take both ends.
     control = "\n.control\nset wr_singlescale\n"
-    for gain in (0, 31):
+    for gain in AI_GAINS:
         for place in KICK_PLACES:
             flags = " ".join(f"alterparam kick{other}={int(other == place)}\n" for other in KICK_PLACES)
             control += (f"alterparam gain={gain}\n{flags}reset\nsave v(xdut.x)\n"
@@ -355,7 +357,7 @@ def run_ai(bench):
     params = {"code": code, "gain": 0, "vvar": vvar, "kick_at": KICK_AT}
     params.update({f"kick{place}": 0 for place in KICK_PLACES})
     bench.deck("ai", "ai_testbench.cir", control, params)
-    for gain in (0, 31):
+    for gain in AI_GAINS:
         for place in KICK_PLACES:
             rows = measure.read_columns(bench.folder / f"ai_{gain}_{place}.dat", 2)
             times = [row[0] for row in rows]
