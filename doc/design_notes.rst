@@ -153,6 +153,24 @@ capacitance is fringe-limited at 0.83 fF/um, so a pair carrying the whole series
 inductor through Cc2 near 2 GHz. The pair is now 130 um at L = 0.5 um with a fixed 0.43 pF MIM
 across it.
 
+**Start-up stalled at ss_cold.** With a 1/1 um sense device the reference rested at 5.6 nA. The
+halo implants raise the threshold of the 0.13 um reference device above that of the longer sense
+device, so the sense device turned on first and stopped the kick. The sense device is now 0.13 um
+long too (``bias_start``).
+
+**The cascode biases locked each other.** Once vbu became a cascoded copy, the pcas bias depended on
+vbu and vbu on pcas, and neither started. The pcas sink is now fed from the reference's own gate.
+
+**The tail mirror drifted with temperature.** The diode sat at 0.4 V and the tails at 0.2 V, so
+channel-length modulation moved the copy by -6% and +5% from -40 to 85 C. A copy of the input device
+with its gate on vcm now holds the diode at the tails' own VDS, which brought it to +/-0.5%.
+
+**Low supply raises the inductor's loss.** At ss with a high phase code the inductor's R at x was
++3.5 ohm at 1.2 V but +33 ohm at 1.08 V, because the OTA's output pMOS keeps only about 0.35 V
+against a saturation voltage near 0.22 V. A higher VCM made it worse. Loss resistors of 850, 560 and
+370 ohm at x, VCM drops from 36 to 42 um of rppd and mirrors from 15 to 60 um were tried, and none
+held R across both process and supply. This is why ss_hot and ss_cold lose range on the schematic.
+
 **The C-V step of the 0.5 um device sits low.** Reverse short-channel effect lowers its threshold,
 so nearly all the tuning happened below 0.45 V. A divider to VSS scales V_VAR by 0.46.
 
