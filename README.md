@@ -69,8 +69,8 @@ reference. The schematic of the same circuit tunes over 139.7 degrees at tt. Eve
 | Closed-loop Re(Y) at x, least (E) | 1.57 mS | 1.18 mS (ff_cold) | project row, above 0 | ai_load |
 | Closed-loop Re(Y) at y, least (E) | -0.12 mS | -0.23 mS (ff_cold) | project row, above 0 | ai_load |
 | Gyrator ring-down, late over early window (E) | 0.0003 | | at most 0.5 | ai |
-| Start-up after supply ramps (E) | 426 ns | | at most 1000 ns | ring |
-| Largest thin-oxide voltage during ramps (E) | 1.29 V (V_VAR 1.2 V) | | 1.32 V | ring |
+| Start-up after supply ramps (E) | 426 ns | 587 ns (ss_hot) | at most 1000 ns | ring |
+| Largest thin-oxide voltage during ramps (E) | 1.29 V (V_VAR 1.2 V) | 1.29 V (ff_cold) | 1.32 V | ring |
 | Power from both supplies, held codes (E) | 35.1 mW | | at most 40 mW | ring |
 | Worst S13 of the circulator alone, 1 to 5 GHz (E) | -11.6 dB | -10.8 dB (ss_cold) | project row, -10 dB | circulator_sp |
 | Core area from LVS, four drawn cells | 63,095 um2 | | reported | core |
@@ -83,7 +83,7 @@ signoff/comshift.toml sp --corner tt` on the same load circuits, before the draw
 and with the first cut's trim reference (-146.6 degrees, held code 20). The
 core rows are from `signoff run signoff/core.toml`. The admittance, ai, ring and circulator figures
 are from `signoff sim signoff/comshift.toml BENCH` on the same commit: ai at tt only, and ring's
-start-up, oxide voltage and power from its ramps and operating point at tt (its kicks ran past the
+start-up, oxide voltage and power from its ramps and operating point at tt, ss_hot and ff_cold (its kicks ran past the
 bench's time-out there, which has since been raised). The power figure is the ring bench's operating
 point at the held codes, 2.59 mA from 1.2 V and 9.71 mA from 3.3 V, not the power bench, which also
 ran past its time-out. The tone transients (function rows), P1dB and noise were not run on this
