@@ -83,8 +83,8 @@ signoff/comshift.toml sp --corner tt` on the same load circuits, before the draw
 and with the first cut's trim reference (-146.6 degrees, held code 20). The
 core rows are from `signoff run signoff/core.toml`. The admittance, ai, ring and circulator figures
 are from `signoff sim signoff/comshift.toml BENCH` on the same commit: ai at tt only, and ring's
-start-up, oxide voltage and power from its ramps and operating point at tt, ss_hot and ff_cold (its kicks ran past the
-bench's time-out there, which has since been raised). The power figure is the ring bench's operating
+start-up, oxide voltage and power from its ramps and operating point at tt, ss_hot and ff_cold (its
+kicks ran past the bench's time-out, which has since been raised, and ss_cold was not reached). The power figure is the ring bench's operating
 point at the held codes, 2.59 mA from 1.2 V and 9.71 mA from 3.3 V, not the power bench, which also
 ran past its time-out. The tone transients (function rows), P1dB and noise were not run on this
 circuit in this session.
