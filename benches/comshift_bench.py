@@ -105,7 +105,7 @@ def at_frequency(rows, frequency):
 
 def run_sp(bench):
     held = bench.held_trim()
-    # V_VAR is stepped with alter, so each operating point starts from the one before.
+    # V_VAR is stepped with alter, which skips the circuit reload that a reset costs.
     control = "\n.control\nset wr_singlescale\nset wr_vecnames\n"
     for vvar in VVAR_POINTS:
         control += (f"alter vvarsource dc={vvar}\nsp lin 201 1e9 5e9\n"
