@@ -3,7 +3,11 @@
 import argparse
 from concurrent.futures import ThreadPoolExecutor
 import cmath
+import fcntl
+import hashlib
+import json
 import math
+import re
 import os
 import sys
 from pathlib import Path
@@ -16,6 +20,7 @@ from trim import production_trim as trim  # noqa: E402
 from trim import spice  # noqa: E402
 
 DECKS = ROOT / "benches" / "decks"
+CACHE = ROOT / "build" / "trim"
 LOGIC_IMAGE = ROOT / "build" / "rtl" / "trim_ctrl"
 FREQUENCY = 2.44e9
 VVAR_POINTS = [round(0.1 * step, 1) for step in range(13)]
@@ -65,19 +70,56 @@ class Bench:
             raise SystemExit(f"bench: {missing} is not set; run it through signoff")
         self.header = spice.read_header(self.header_path)
 
-    def held_trim(self):
-        backend = trim.NgspiceBackend(self.header_path, self.netlist, self.folder)
-        return trim.run_trim(backend)
+    def held_trim(self, full_sweep=False):
+        """The production trim of this run's circuit and sample, shared with the runs of the same circuit.
 
-    def deck(self, name, testbench, control, params, substitutions=None):
+        The trim runs at 27 C and nominal supplies whatever the corner's, so every bench of one process
+        corner and seed trims the same deck. The first run to get here trims and writes the result
+        under build/trim; the others wait on its lock and read it. The key covers every input.
+        """
+        backend = trim.NgspiceBackend(self.header_path, self.netlist, self.folder)
+        key = trim_key(backend, full_sweep)
+        CACHE.mkdir(parents=True, exist_ok=True)
+        with open(CACHE / f"{key}.lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            stored = CACHE / f"{key}.json"
+            if stored.exists():
+                record = json.loads(stored.read_text())
+                print(f"trim: read from {stored}, trimmed in {record['folder']}", file=sys.stderr)
+                return trim.TrimResult.from_record(record)
+            result = trim.run_trim(backend, full_sweep=full_sweep)
+            partial = stored.with_suffix(".part")
+            partial.write_text(json.dumps(dict(result.record(), folder=str(self.folder))))
+            partial.replace(stored)
+            return result
+
+    def deck(self, name, testbench, control, params, substitutions=None, options=spice.FAST_OPTIONS):
         body = (DECKS / testbench).read_text()
         for key, value in (substitutions or {}).items():
             body = body.replace(f"@{key}@", value)
         if "@" in body.split(".control")[0]:
             raise SystemExit(f"bench: unfilled placeholder in {testbench}")
         text = spice.compose(f"comshift {name}", self.header, self.netlist,
-                             body + control + f'\necho "{spice.DONE}"\n.endc\n', params)
+                             body + control + f'\necho "{spice.DONE}"\n.endc\n', params, options=options)
         return spice.run(text, self.folder, name)
+
+
+def trim_key(backend, full_sweep):
+    """Hash of what the trim reads: conditions, models and seed, cells, parents, testbench and trim code."""
+    # Comment lines name the bench and the corner, and the header's own V_VAR is overridden by the trim.
+    def plain(text):
+        return "\n".join(line for line in text.splitlines()
+                         if line.strip() and not line.lstrip().startswith("*") and not re.match(r"\.param\s+vvar=", line))
+
+    digest = hashlib.sha256()
+    header = spice.at_conditions(backend.header, temp=trim.TRIM_TEMP, vdd=trim.NOMINAL_VDD, vddhv=trim.NOMINAL_VDDHV)
+    parts = [header, Path(backend.netlist).read_text()] + [path.read_text() for path in spice.PARENTS]
+    parts += [(DECKS / "sp_testbench.cir").read_text(), Path(trim.__file__).read_text(), Path(spice.__file__).read_text()]
+    for part in parts:
+        digest.update(plain(part).encode())
+        digest.update(b"\0")
+    digest.update(f"full_sweep={full_sweep}".encode())
+    return digest.hexdigest()[:24]
 
 
 def emit(name, value, digits=4):
@@ -109,7 +151,7 @@ def run_sp(bench):
     control = "\n.control\nset wr_singlescale\nset wr_vecnames\n"
     for vvar in VVAR_POINTS:
         control += (f"alter vvarsource dc={vvar}\nsp lin 201 1e9 5e9\n"
-                    f"wrdata sp_{vvar}.dat S_1_1 S_1_2 S_2_1 S_2_2\n")
+                    f"wrdata sp_{vvar}.dat S_1_1 S_1_2 S_2_1 S_2_2\ndestroy all\n")
     bench.deck("sp", "sp_testbench.cir", control, {"code": held.code, "gain": held.gain, "vvar": 0.6})
     phases = []
     for vvar in VVAR_POINTS:
@@ -138,7 +180,7 @@ def load_at_held_codes(bench, held):
     control = "\n.control\nset wr_singlescale\n"
     for vvar in LOAD_VVAR:
         control += (f"alter vvarsource dc={vvar}\nac lin 3 {FREQUENCY - 10e6:g} {FREQUENCY + 10e6:g}\n"
-                    f"let zload = v(p2)\nwrdata load_{vvar}.dat real(zload) imag(zload)\n")
+                    f"let zload = v(p2)\nwrdata load_{vvar}.dat real(zload) imag(zload)\ndestroy all\n")
     control += ("alterparam vvar=0.6\nalterparam inp2=0\nalterparam inx=1\nreset\nac lin 381 0.5e9 10e9\n"
                 "wrdata load_x.dat real(v(x)) imag(v(x))\n")
     bench.deck("load", "load_testbench.cir", control,
@@ -157,7 +199,8 @@ def load_at_held_codes(bench, held):
 
 
 def run_trim(bench):
-    held = bench.held_trim()
+    # every code, for the steps between codes
+    held = bench.held_trim(full_sweep=True)
     reference = trim.REFERENCE_DEG
     emit("phase_deg", reference + trim.wrap_deg(held.phases[held.code] - reference))
     emit("phase_untrimmed_deg", reference + trim.wrap_deg(held.phases[trim.MID_CODE] - reference))
@@ -166,7 +209,7 @@ def run_trim(bench):
     control = "\n.control\n"
     for vvar in (0.0, 1.2):
         control += (f"alter vvarsource dc={vvar}\nsp lin 3 {FREQUENCY - 10e6:g} {FREQUENCY + 10e6:g}\n"
-                    f"let phase = 180/pi*ph(S_2_1[1])\necho \"endpoint {vvar} $&phase\"\n")
+                    f"let phase = 180/pi*ph(S_2_1[1])\necho \"endpoint {vvar} $&phase\"\ndestroy all\n")
     text = bench.deck("trim_ends", "sp_testbench.cir", control, {"code": held.code, "gain": held.gain, "vvar": 0.6})
     ends = dict(spice.records(text, "endpoint", 2))
     if sorted(ends) != [0.0, 1.2]:
@@ -388,7 +431,8 @@ def run_noise(bench):
     held = bench.held_trim()
     control = ("\n.control\noption sparse\nnoise v(rfout) vsource lin 2 2.44e9 2.45e9\n"
                "setplot noise1\nlet density = inoise_spectrum[0]\necho \"noisepoint $&density\"\n")
-    text = bench.deck("noise", "noise_testbench.cir", control, {"code": held.code, "gain": held.gain, "vvar": 0.6})
+    text = bench.deck("noise", "noise_testbench.cir", control, {"code": held.code, "gain": held.gain, "vvar": 0.6},
+                      options=None)
     rows = spice.records(text, "noisepoint", 1)
     if len(rows) != 1:
         raise SystemExit("bench: no input-referred noise density")

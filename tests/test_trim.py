@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 from benches import comshift_bench
@@ -12,8 +14,10 @@ class Table:
         self.table = phases
         self.level_table = levels if levels is not None else {code: -3.0 + 0.25 * (code - 16) for code in range(32)}
         self.held = []
+        self.asked = []
 
     def phases(self, codes):
+        self.asked += list(codes)
         return {code: self.table[code] for code in codes if code in self.table}
 
     def levels(self, code, codes):
@@ -68,7 +72,13 @@ def test_missing_or_bad_values_fail():
     partial = linear()
     del partial[7]
     with pytest.raises(trim.TrimError, match="codes \\[7\\]"):
-        trim.run_trim(Table(partial), reference=0.0)
+        trim.run_trim(Table(partial), reference=0.0, full_sweep=True)
+    # a coarse code, and a fine one next to the best coarse code (24 for a reference of 0)
+    for missing in (8, 23):
+        partial = linear()
+        del partial[missing]
+        with pytest.raises(trim.TrimError, match=f"codes \\[{missing}\\]"):
+            trim.run_trim(Table(partial), reference=0.0)
     with pytest.raises(trim.TrimError):
         trim.nearest_code({1: float("nan")}, reference=0.0)
     with pytest.raises(trim.TrimError):
@@ -78,10 +88,34 @@ def test_missing_or_bad_values_fail():
 
 
 def test_step_table():
-    result = trim.run_trim(Table(linear()), reference=-40.0)
+    result = trim.run_trim(Table(linear()), reference=-40.0, full_sweep=True)
     steps = result.steps_deg()
     assert len(steps) == 31
     assert all(step == pytest.approx(6.0) for step in steps.values())
+
+
+@pytest.mark.parametrize("step", [6.0, -6.0, 3.0, -9.5, 0.7])
+def test_search_picks_what_the_full_sweep_picks(step):
+    for reference in [-40.0 + 1.3 * k for k in range(-140, 141, 7)]:
+        searched = Table(linear(step=step))
+        result = trim.run_trim(searched, reference=reference)
+        full = trim.run_trim(Table(linear(step=step)), reference=reference, full_sweep=True)
+        assert (result.code, result.gain) == (full.code, full.gain)
+        assert result.residual_deg == pytest.approx(full.residual_deg)
+        assert len(searched.asked) <= len(trim.COARSE_CODES) + 2 * trim.FINE_REACH
+
+
+def test_search_across_the_wrap():
+    phases = {code: trim.wrap_deg(170.0 + 4.0 * code) for code in range(32)}
+    assert trim.run_trim(Table(phases), reference=-178.0).code == 3
+    assert trim.run_trim(Table(phases), reference=-178.0, full_sweep=True).code == 3
+
+
+def test_search_reads_each_code_once():
+    searched = Table(linear())
+    trim.run_trim(searched, reference=-40.0 + 6.0 * 29.6 - 6.0 * 16)
+    assert len(searched.asked) == len(set(searched.asked))
+    assert searched.asked[:len(trim.COARSE_CODES)] == list(trim.COARSE_CODES)
 
 
 def test_records_parse_and_reject_garbage():
@@ -162,7 +196,7 @@ def test_gain_step_known_answer_with_the_phase_code_held():
     backend = Table(linear(), levels)
     result = trim.run_trim(backend, reference=-40.0 + 18.0, target=-4.0)
     assert result.code == 19
-    assert backend.held == [19]
+    assert set(backend.held) == {19}
     assert result.gain == 12
     assert result.gain_error_db == pytest.approx(0.0)
     falling = {code: -1.0 - 0.25 * code for code in range(32)}
@@ -186,10 +220,12 @@ def test_unequal_gain_candidates_in_both_orders():
 
 
 def test_missing_or_bad_levels_fail():
-    levels = {code: -3.0 for code in range(32)}
-    del levels[30]
-    with pytest.raises(trim.TrimError, match="level for codes \\[30\\]"):
-        trim.run_trim(Table(linear(), levels), reference=0.0)
+    # a flat law ties at the middle code, a coarse one, and 17 is read next to it
+    for missing in (16, 17):
+        levels = {code: -3.0 for code in range(32)}
+        del levels[missing]
+        with pytest.raises(trim.TrimError, match=f"level for codes \\[{missing}\\]"):
+            trim.run_trim(Table(linear(), levels), reference=0.0)
     with pytest.raises(trim.TrimError):
         trim.nearest_gain({3: float("inf")})
     with pytest.raises(trim.TrimError):
@@ -210,3 +246,36 @@ def test_gain_deck_holds_the_phase_code(tmp_path):
     deck = trim.NgspiceBackend(header, tmp_path / "cells.spice", tmp_path).deck([0, 1], swept="gain", held=23)
     assert ".param code=23" in deck and ".param gain=16" in deck
     assert "alter vgbit0 dc=1.2" in deck and "alter vbit0" not in deck
+
+
+def key_inputs(tmp_path, header_text, cells_text):
+    header = tmp_path / "header.spice"
+    header.write_text(header_text)
+    cells = tmp_path / "cells.spice"
+    cells.write_text(cells_text)
+    return trim.NgspiceBackend(header, cells, tmp_path)
+
+
+def test_trim_key_ignores_names_and_the_benches_own_vvar(tmp_path):
+    base = ".lib models mos_tt\n.option seed=1\n.temp 27\n.param vdd=1.2\n.param vddhv=3.3\n"
+    first = key_inputs(tmp_path, "* tt vvar=0\n" + base + ".param vvar=0\n", "* The cells of bench ring\nxm1 a b c d nmos\n")
+    key = comshift_bench.trim_key(first, False)
+    second = key_inputs(tmp_path, "* tt\n" + base.replace(".temp 27", ".temp 85"), "* The cells of bench sp\nxm1 a b c d nmos\n")
+    assert comshift_bench.trim_key(second, False) == key
+    assert comshift_bench.trim_key(second, True) != key
+
+
+@pytest.mark.parametrize("change", ["mos_ss", "seed=2", "w=2u"])
+def test_trim_key_follows_models_seed_and_cells(tmp_path, change):
+    base = ".lib models mos_tt\n.option seed=1\n.temp 27\n.param vdd=1.2\n.param vddhv=3.3\n"
+    cells = "xm1 a b c d nmos w=1u\n"
+    key = comshift_bench.trim_key(key_inputs(tmp_path, base, cells), False)
+    moved = key_inputs(tmp_path, base.replace("mos_tt", change) if change == "mos_ss" else base.replace("seed=1", change),
+                       cells.replace("w=1u", change) if change == "w=2u" else cells)
+    assert comshift_bench.trim_key(moved, False) != key
+
+
+def test_trim_record_round_trip():
+    result = trim.run_trim(Table(linear()), reference=-40.0 + 6.0 * 4.4)
+    again = trim.TrimResult.from_record(json.loads(json.dumps(result.record())))
+    assert again == result

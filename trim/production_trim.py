@@ -27,6 +27,12 @@ NOMINAL_VDDHV = 3.3
 CODES = tuple(range(32))
 MID_CODE = 16
 
+# coarse-then-fine search
+# Every fourth code first, then each code within three of the best coarse one. With steps of at
+# most 10 degrees a code, the nearest code is found as long as the law is monotonic over 4 codes.
+COARSE_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+FINE_REACH = 3
+
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "decks"
 
 
@@ -50,6 +56,15 @@ class TrimResult:
     gain: int = MID_CODE
     gain_error_db: float = 0.0
     levels: dict = field(default_factory=dict)
+
+    def record(self):
+        return {"code": self.code, "residual_deg": self.residual_deg, "phases": self.phases, "gain": self.gain,
+                "gain_error_db": self.gain_error_db, "levels": self.levels}
+
+    @classmethod
+    def from_record(cls, record):
+        return cls(record["code"], record["residual_deg"], {int(k): v for k, v in record["phases"].items()},
+                   record["gain"], record["gain_error_db"], {int(k): v for k, v in record["levels"].items()})
 
     def steps_deg(self):
         """Phase step between neighbouring codes, wrapped."""
@@ -88,24 +103,49 @@ def complete(values, codes, what):
         raise TrimError(f"no {what} for codes {missing}")
 
 
-def run_trim(backend, reference=REFERENCE_DEG, codes=CODES, target=GAIN_TARGET_DB):
-    """Phase code first with the gain code at its middle, then the gain code with the phase code held."""
-    phases = backend.phases(codes)
-    complete(phases, codes, "phase")
+def search(query, error, codes, what):
+    """Coarse codes, then the codes around the best of them; returns every value read."""
+    coarse = [code for code in COARSE_CODES if code in codes]
+    values = query(coarse)
+    complete(values, coarse, what)
+    check_numbers(values, what)
+    best = min(coarse, key=lambda code: (error(values[code]), abs(code - MID_CODE), code))
+    fine = [code for code in codes if abs(code - best) <= FINE_REACH and code not in values]
+    if fine:
+        more = query(fine)
+        complete(more, fine, what)
+        values.update(more)
+    return values
+
+
+def run_trim(backend, reference=REFERENCE_DEG, codes=CODES, target=GAIN_TARGET_DB, full_sweep=False):
+    """Phase code first with the gain code at its middle, then the gain code with the phase code held.
+
+    full_sweep reads the phase at every code, for the table of steps between codes.
+    """
+    if reference is None:
+        raise TrimError("no reference phase is set")
+    if target is None:
+        raise TrimError("no gain target is set")
+    if full_sweep:
+        phases = backend.phases(codes)
+        complete(phases, codes, "phase")
+    else:
+        phases = search(backend.phases, lambda phase: distance_deg(phase, reference), codes, "phase")
     code = nearest_code(phases, reference)
-    levels = backend.levels(code, codes)
-    complete(levels, codes, "level")
+    levels = search(lambda gains: backend.levels(code, gains), lambda level: abs(level - target), codes, "level")
     gain = nearest_gain(levels, target)
     return TrimResult(code, distance_deg(phases[code], reference), phases, gain, levels[gain] - target, levels)
 
 
 class NgspiceBackend:
-    """Transistor-level trim: the macro's S31 phase at every code, in one ngspice run."""
+    """Transistor-level trim: the macro's S31 at the codes asked for, one ngspice run a call."""
 
     def __init__(self, header_path, netlist_path, folder):
         self.header = spice.read_header(header_path)
         self.netlist = Path(netlist_path)
         self.folder = Path(folder)
+        self.runs = 0
 
     def deck(self, codes, swept="code", held=None):
         """One sp point at every code of the swept parameter; the other code is held."""
@@ -123,13 +163,17 @@ class NgspiceBackend:
             lines += [f"sp lin 3 {FREQUENCY - 10e6:g} {FREQUENCY + 10e6:g}",
                       "let phase = 180/pi*ph(S_2_1[1])",
                       "let level = db(S_2_1[1])",
-                      f'echo "trimpoint {step} $&phase $&level"']
+                      f'echo "trimpoint {step} $&phase $&level"',
+                      # ngspice keeps every plot, about 100 MB a point on this circuit
+                      "destroy all"]
         lines += [f'echo "{spice.DONE}"', ".endc", ""]
         control = "\n" + "\n".join(lines)
-        return spice.compose("comshift production trim", header, self.netlist, body + control, params=params)
+        return spice.compose("comshift production trim", header, self.netlist, body + control, params=params,
+                             options=spice.FAST_OPTIONS)
 
     def sweep(self, codes, swept, held, name):
-        text = spice.run(self.deck(codes, swept, held), self.folder, name)
+        self.runs += 1
+        text = spice.run(self.deck(codes, swept, held), self.folder, f"{name}_{self.runs}")
         table = {}
         for code, phase, level in spice.records(text, "trimpoint", 3):
             if int(code) in table:

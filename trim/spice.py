@@ -9,6 +9,10 @@ ROOT = Path(__file__).resolve().parent.parent
 PARENTS = [ROOT / "circuits" / "active_inductor.spice", ROOT / "circuits" / "comshift.spice"]
 DONE = "comshift deck done"
 
+# KLU solves these decks about 30% faster than the default sparse solver, with the same result.
+# It breaks .noise, so the noise deck goes without it.
+FAST_OPTIONS = ".option klu"
+
 _ERROR = re.compile(r"^\s*(error\b|fatal\b)|error:|simulation\(s\) aborted|timestep too small|"
                     r"no such command|unable to open|undefined parameter|too (few|many) parameters|"
                     r"could not find a valid modelname", re.I)
@@ -37,10 +41,13 @@ def at_conditions(header, temp=None, vdd=None, vddhv=None):
     return header
 
 
-def compose(title, header, netlist, body, params=None, parents=PARENTS):
+def compose(title, header, netlist, body, params=None, parents=PARENTS, options=None):
     # The DUT's kit devices must come in the same order in every deck of a run, so the
     # mismatch draw of the trim deck equals that of the measurement deck.
-    lines = [f"* {title}", header.rstrip(), f".include {netlist}"]
+    lines = [f"* {title}", header.rstrip()]
+    if options:
+        lines.append(options)
+    lines.append(f".include {netlist}")
     lines += [f".include {parent}" for parent in parents]
     for name, value in (params or {}).items():
         lines.append(f".param {name}={value}")
