@@ -31,12 +31,22 @@ EDGE = 100e-12
 TRAN_STEP = 3e-12
 TRAN_METHOD = "trap"
 TRAN_VVAR = [0.0, 0.6, 1.2]
+# Outside the tone windows the step may grow to 50 ps, where only the bias and the logic move.
+TRAN_MAX_STEP = 50e-12
+TONE_LEAD = 20e-9
 LOAD_VVAR = [0.0, 0.6, 1.2]
 BOLTZMANN = 1.380649e-23
 
 RAMP_WINDOW = 3e-6
+# Largest step after a fast ramp. At ramp/200 the 3 us window of a 100 ns ramp took 6,000 steps, and
+# the settling it measures is judged against 1000 ns.
+RAMP_MAX_STEP = 2e-9
 KICK_AT = 2e-9
 KICK_PLACES = ["x", "p2", "rf"]
+# Trapezoidal at 5 ps, 20 points in a period of a 10 GHz mode. Trapezoidal integration adds no damping
+# of its own, where Gear at 2 ps took about a quarter off such a mode's amplitude every 10 ns.
+KICK_METHOD = "trap"
+KICK_STEP = 5e-12
 AI_GAINS = [31]
 
 # Bias nodes that must settle to their healthy operating point after a ramp.
@@ -264,19 +274,32 @@ def logic_waves(bench, held):
     return waves, loaded
 
 
-def tran_runs(bench, held, vvar_points, stop, name, saved, amplitude_pwl):
+def step_grid(intervals, step):
+    """PWL of a dummy source with a corner every step inside the intervals; elsewhere TRAN_MAX_STEP holds."""
+    times = [0.0]
+    for start, stop in intervals:
+        count = int(math.ceil((stop - start) / step))
+        times += [start + k * step for k in range(count + 1) if start + k * step > times[-1]]
+    return " ".join(f"{time:.6g} 0" for time in times)
+
+
+def tran_runs(bench, held, vvar_points, stop, name, saved, amplitude_pwl, fine=()):
     """One transient a V_VAR point, each from its own operating point, with the logic loading the code.
 
     Each point is its own ngspice run of the same circuit text and seed, because the Icarus process
     behind d_cosim cannot restart at time zero after a reset. The runs go side by side, one thread each.
+    The step is at most bench.step inside the fine intervals, where a tone is measured, and
+    TRAN_MAX_STEP elsewhere.
     """
     waves, _ = logic_waves(bench, held)
     waves["amplitude_pwl"] = amplitude_pwl
     waves["vvar_pwl"] = "0 {vvar}"
+    waves["grid_pwl"] = step_grid(fine, bench.step)
+    largest = bench.coarse
 
     def one(index):
         control = (f"\n.control\nset wr_singlescale\nsave {' '.join(saved)}\n"
-                   f"option method={bench.method}\ntran {bench.step:g} {stop:.4g} 0 {bench.step:g}\nwrdata {name}_{index}.dat {' '.join(saved)}\n")
+                   f"option method={bench.method}\ntran {bench.step:g} {stop:.4g} 0 {largest:g}\nwrdata {name}_{index}.dat {' '.join(saved)}\n")
         bench.deck(f"{name}_{index}", "tran_testbench.cir", control,
                    {"code": held.code, "gain": held.gain, "vvar": vvar_points[index]}, waves)
         return measure.read_columns(bench.folder / f"{name}_{index}.dat", 1 + len(saved))
@@ -291,8 +314,11 @@ def run_tran(bench):
     window = (loaded + 300e-9, loaded + 308.2e-9)
     # 2 mV of EMF is -50 dBm available into 50 ohm. The reflection gain puts more current through
     # the gyrator for each incident volt, so -40 dBm would sit only about 4 dB below compression.
+    # The tone starts 20 ns ahead of the window, where the fine step starts.
+    start = window[0] - TONE_LEAD
     runs = tran_runs(bench, held, TRAN_VVAR, window[1] + 1e-9, "tran",
-                     ["v(tone)", "v(rfout)"] + [f"v({bit}{k})" for bit in "tg" for k in range(5)], "0 0.002")
+                     ["v(tone)", "v(rfout)"] + [f"v({bit}{k})" for bit in "tg" for k in range(5)],
+                     f"0 0 {start:.6g} 0 {start + 0.1e-9:.6g} 0.002", [(start, window[1] + 1e-9)])
     phases = []
     for vvar, rows in zip(TRAN_VVAR, runs):
         times = [row[0] for row in rows]
@@ -333,15 +359,14 @@ def run_ring(bench):
     for name, start_vdd, start_hv, ramp in ramp_cases():
         end = max(start_vdd, start_hv) + ramp + RAMP_WINDOW
         control += (f"alterparam start_vdd={start_vdd:g}\nalterparam start_hv={start_hv:g}\nalterparam ramp={ramp:g}\n"
-                    f"reset\nsave {' '.join(saved)}\ntran {ramp / 200:g} {end:g} uic\n"
+                    f"reset\nsave {' '.join(saved)}\ntran {ramp / 200:g} {end:g} 0 {max(ramp / 200, RAMP_MAX_STEP):g} uic\n"
                     f"wrdata ring_{name}.dat {' '.join(saved)}\n")
     control += ("alterparam powered=1\nalterparam start_vdd=0\nalterparam start_hv=0\nalterparam ramp=1e-9\n"
                 f"alterparam kick_at={KICK_AT:g}\n")
-    # Gear at 2 ps, so a 10 GHz mode would show.
     for place in KICK_PLACES:
         flags = "".join(f"alterparam kick{other}={int(other == place)}\n" for other in KICK_PLACES)
-        control += (f"{flags}reset\nsave v(rfout) v(xdut.x)\n"
-                    f"tran 2p {KICK_AT + 30e-9:g} 0 2p\nwrdata ring_kick_{place}.dat v(rfout) v(xdut.x)\n")
+        control += (f"{flags}reset\noption method={KICK_METHOD}\nsave v(rfout) v(xdut.x)\n"
+                    f"tran {KICK_STEP:g} {KICK_AT + 30e-9:g} 0 {KICK_STEP:g}\nwrdata ring_kick_{place}.dat v(rfout) v(xdut.x)\n")
     params.update({f"kick{place}": 0 for place in KICK_PLACES})
     bench.deck("ring", "ring_testbench.cir", control, params)
 
@@ -389,14 +414,14 @@ def run_ring(bench):
 def run_ai(bench):
     code = int(float(os.environ["SIGNOFF_CODE"]))
     vvar = float(os.environ["SIGNOFF_VVAR"])
-    # Gear at 2 ps keeps 50 points in a period of a 10 GHz mode, so such a mode would show. The kicks
-    # run at gain code 31 alone, the strongest negative conductance; the admittance rows take both ends.
+    # The kicks run at gain code 31 alone, the strongest negative conductance; the admittance rows
+    # take both ends.
     control = "\n.control\nset wr_singlescale\n"
     for gain in AI_GAINS:
         for place in KICK_PLACES:
             flags = " ".join(f"alterparam kick{other}={int(other == place)}\n" for other in KICK_PLACES)
-            control += (f"alterparam gain={gain}\n{flags}reset\nsave v(xdut.x)\n"
-                        f"tran 2p {KICK_AT + 12e-9:g} 0 2p\nwrdata ai_{gain}_{place}.dat v(xdut.x)\n")
+            control += (f"alterparam gain={gain}\n{flags}reset\noption method={KICK_METHOD}\nsave v(xdut.x)\n"
+                        f"tran {KICK_STEP:g} {KICK_AT + 12e-9:g} 0 {KICK_STEP:g}\nwrdata ai_{gain}_{place}.dat v(xdut.x)\n")
     params = {"code": code, "gain": 0, "vvar": vvar, "kick_at": KICK_AT}
     params.update({f"kick{place}": 0 for place in KICK_PLACES})
     bench.deck("ai", "ai_testbench.cir", control, params)
@@ -457,7 +482,8 @@ def run_p1db(bench):
         marks.append((time + 6e-9, time + 10.1e-9))
         time += 10.5e-9
         steps.append(f"{time - 0.1e-9:.4g} {amplitude:.5g}")
-    rows = tran_runs(bench, held, [0.6], time, "p1db", ["v(tone)", "v(rfout)"], " ".join(steps))[0]
+    rows = tran_runs(bench, held, [0.6], time, "p1db", ["v(tone)", "v(rfout)"], " ".join(steps),
+                     [(loaded + 150e-9, time)])[0]
     times = [row[0] for row in rows]
     out = [row[2] for row in rows]
     pout = []
@@ -475,11 +501,12 @@ def main(argv=None):
                "power": run_power, "noise": run_noise, "p1db": run_p1db}
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(benches))
-    parser.add_argument("--step", type=float, default=TRAN_STEP, help="largest time step of the tone transients")
+    parser.add_argument("--step", type=float, default=TRAN_STEP, help="largest time step where a tone is measured")
+    parser.add_argument("--coarse", type=float, default=TRAN_MAX_STEP, help="largest time step outside the tone windows")
     parser.add_argument("--method", choices=("gear", "trap"), default=TRAN_METHOD)
     args = parser.parse_args(argv)
     bench = Bench()
-    bench.step, bench.method = args.step, args.method
+    bench.step, bench.coarse, bench.method = args.step, args.coarse, args.method
     try:
         benches[args.bench](bench)
     except (spice.SpiceError, trim.TrimError, measure.MeasureError) as error:

@@ -141,3 +141,14 @@ def test_first_fall_through_zero_interpolates_and_ignores_rises():
         measure.first_fall_through_zero(xs, [-1.0, 1.0, 2.0, 3.0, 4.0])
     with pytest.raises(measure.MeasureError):
         measure.first_fall_through_zero(xs, [1.0])
+
+
+def test_step_grid_corners_only_inside_the_intervals():
+    from benches import comshift_bench
+    text = comshift_bench.step_grid([(1e-9, 1.01e-9), (2e-9, 2.006e-9)], 3e-12)
+    times = [float(value) for value in text.split()[0::2]]
+    assert times[0] == 0.0 and times == sorted(set(times))
+    inside = [time for time in times[1:]]
+    assert all(1e-9 <= time <= 1.012e-9 or 2e-9 <= time <= 2.0061e-9 for time in inside)
+    assert max(b - a for a, b in zip(times[1:5], times[2:6])) == pytest.approx(3e-12)
+    assert comshift_bench.step_grid([], 3e-12) == "0 0"

@@ -73,7 +73,7 @@ def test_logic_testbench_shares_the_draw(setting):
         pytest.fail(f"{comshift_bench.LOGIC_IMAGE} is missing; run make rtl")
     held = type("Held", (), {"code": 16, "gain": 16})()
     waves, _ = comshift_bench.logic_waves(bench, held)
-    waves.update(amplitude_pwl="0 0", vvar_pwl="0 {vvar}")
+    waves.update(amplitude_pwl="0 0", vvar_pwl="0 {vvar}", grid_pwl="0 0")
     # The logic holds every code bit low at the operating point, so compare with both codes at 0 there.
     trim_deck = operating_point(folder, netlist, "sp_testbench.cir", 5, "trim_code0", code=0, gain=0)
     logic_deck = operating_point(folder, netlist, "tran_testbench.cir", 5, "tran_seed5", waves, code=0, gain=0)

@@ -12,6 +12,12 @@ rsource tone rfin 50
 rload rfout 0 50
 cnext rfout 0 100f
 
+* step grid
+* A corner every fine step where a tone is measured: ngspice takes a time point at each corner,
+* so the step stays fine there while it may grow elsewhere. The source drives nothing.
+vgrid grid 0 pwl(@grid_pwl@)
+rgrid grid 0 1meg
+
 * phase control steps and bias
 vvarsource vvar_src 0 pwl(@vvar_pwl@)
 rvvar vvar_src vvar 1k
