@@ -31,9 +31,10 @@ EDGE = 100e-12
 TRAN_STEP = 3e-12
 TRAN_METHOD = "trap"
 TRAN_VVAR = [0.0, 0.6, 1.2]
-# Outside the tone windows the step may grow to 50 ps, where only the bias and the logic move.
-TRAN_MAX_STEP = 50e-12
-TONE_LEAD = 20e-9
+# Outside the tone windows the step may grow to 100 ps, where only the bias and the logic move.
+TRAN_MAX_STEP = 100e-12
+GRID_SPACING = 1.8
+TONE_LEAD = 10e-9
 LOAD_VVAR = [0.0, 0.6, 1.2]
 BOLTZMANN = 1.380649e-23
 
@@ -44,7 +45,7 @@ RAMP_MAX_STEP = 2e-9
 KICK_AT = 2e-9
 KICK_PLACES = ["x", "p2", "rf"]
 # Trapezoidal at 5 ps, 20 points in a period of a 10 GHz mode. Trapezoidal integration adds no damping
-# of its own, where Gear at 2 ps took about a quarter off such a mode's amplitude every 10 ns.
+# of its own, where Gear at 2 ps takes roughly a quarter off such a mode every 10 ns.
 KICK_METHOD = "trap"
 KICK_STEP = 5e-12
 AI_GAINS = [31]
@@ -275,12 +276,25 @@ def logic_waves(bench, held):
 
 
 def step_grid(intervals, step):
-    """PWL of a dummy source with a corner every step inside the intervals; elsewhere TRAN_MAX_STEP holds."""
+    """PWL of a dummy source with a corner every 1.8 steps inside the intervals.
+
+    After each corner ngspice restarts at no more than a tenth of the spacing and at most doubles
+    the step, so no step between two corners exceeds 0.55 of their spacing. largest_step checks it
+    on every run.
+    """
+    spacing = GRID_SPACING * step
     times = [0.0]
     for start, stop in intervals:
-        count = int(math.ceil((stop - start) / step))
-        times += [start + k * step for k in range(count + 1) if start + k * step > times[-1]]
-    return " ".join(f"{time:.6g} 0" for time in times)
+        count = int(math.ceil((stop - start) / spacing))
+        times += [start + k * spacing for k in range(count + 1) if start + k * spacing > times[-1]]
+    return " ".join(f"{time:.12g} 0" for time in times)
+
+
+def largest_step(rows, start, stop):
+    times = [row[0] for row in rows if start <= row[0] <= stop]
+    if len(times) < 2:
+        raise SystemExit("bench: no time points in a fine window")
+    return max(b - a for a, b in zip(times, times[1:]))
 
 
 def tran_runs(bench, held, vvar_points, stop, name, saved, amplitude_pwl, fine=()):
@@ -305,7 +319,12 @@ def tran_runs(bench, held, vvar_points, stop, name, saved, amplitude_pwl, fine=(
         return measure.read_columns(bench.folder / f"{name}_{index}.dat", 1 + len(saved))
 
     with ThreadPoolExecutor(max_workers=len(vvar_points)) as pool:
-        return list(pool.map(one, range(len(vvar_points))))
+        runs = list(pool.map(one, range(len(vvar_points))))
+    for rows in runs:
+        for start, stop in fine:
+            if largest_step(rows, start, stop) > 1.01 * bench.step:
+                raise SystemExit(f"bench: a step of {largest_step(rows, start, stop):.3g} s inside a fine window")
+    return runs
 
 
 def run_tran(bench):
@@ -314,7 +333,7 @@ def run_tran(bench):
     window = (loaded + 300e-9, loaded + 308.2e-9)
     # 2 mV of EMF is -50 dBm available into 50 ohm. The reflection gain puts more current through
     # the gyrator for each incident volt, so -40 dBm would sit only about 4 dB below compression.
-    # The tone starts 20 ns ahead of the window, where the fine step starts.
+    # The tone and the fine step start 10 ns ahead of the window.
     start = window[0] - TONE_LEAD
     runs = tran_runs(bench, held, TRAN_VVAR, window[1] + 1e-9, "tran",
                      ["v(tone)", "v(rfout)"] + [f"v({bit}{k})" for bit in "tg" for k in range(5)],

@@ -246,6 +246,40 @@ V_VAR 1.2 V was still moving by 0.4 degree every 50 ns at the end, so the figure
 short of the sweep. It does not touch the function rows, which need 90 degrees of span, and it was
 left as it is.
 
+**CI ran past its two hours.** The whole signoff run of the macro did not finish within CI's
+120 minutes. Four causes added up, each fixed in the benches without touching the circuit.
+
+- ngspice kept every plot of the trim's 64 S-parameter points, about 100 MB a point, so a trim grew
+  to 2.8 GB and eight side by side ran the machine out of memory (the kernel killed one of them
+  during a hand run). The trim and the sp bench now free their plots after each point, and a trim
+  stays at 230 MB.
+- Each trim point costs one operating point of about 580 Newton iterations through dynamic gmin
+  stepping, about 6 s, because the first iteration meets a singular matrix at a PSP noise node.
+  Source stepping took fewer iterations but longer, and a larger gmin factor did not help. KLU
+  takes about 30% off every deck except the noise deck. The trim now searches every fourth code,
+  then the codes within three of the best one, 15 points a step instead of 32, with the same answer
+  as a full sweep on every linear law in the tests. The trim bench keeps the full phase sweep for
+  its table of steps between codes.
+- Every bench of one corner ran the same trim again, 8 times at tt. The trim runs at 27 C and
+  nominal supplies whatever the corner's, so the runs of one process corner and seed now share one
+  trim through a file in build/trim, keyed by a hash of every input it reads.
+- The transients were bounded by their finest step from start to end. The fast supply ramp ran
+  6,000 steps of 0.5 ns, and is now allowed 2 ns. The kicks ran Gear at 2 ps, about 2 minutes each;
+  they now run trapezoidal at 5 ps, 20 points in a period of a 10 GHz mode, and add no damping of
+  their own. Gear's amplification factor at 2 ps takes roughly a quarter off such a mode every
+  10 ns, a figure worked out by hand and not simulated. The tone transients held 3 ps through the
+  550 ns of logic load and settling, about 183,000 steps and an hour for each V_VAR point. The
+  step is now held at 3 ps only from 10 ns before the tone window, by a dummy PWL source whose
+  corners force time points, and may grow to 100 ps elsewhere. The bench fails if any step in the
+  fine window is longer than the fine step.
+
+**Fine-step corners made longer steps than their spacing suggests.** With corners every 2.5 fine
+steps the tone window held steps of up to 4.2 ps against the 3 ps asked for, and with corners every
+2 steps up to 3.18 ps (``tran`` at tt; the bench's own step check failed both). The PWL times were
+also printed to six digits, which rounds to 1 ps at 500 ns. ngspice restarts after a corner at up to
+a tenth of the spacing and doubles from there, so a step can reach 0.55 of the spacing. The corners
+now sit every 1.8 fine steps, printed to twelve digits.
+
 **One-point sweeps.** ngspice gives one frequency for ``sp lin 2`` over a 1 MHz span, and indexing
 the result fails. The trim deck sweeps three points around 2.44 GHz and takes the middle one.
 
@@ -297,6 +331,50 @@ degrees at tt, 27.4 at ff_cold, 2.1 at ss_hot and 3.7 at ss_cold, with the phase
 OTA output raises L and brings the self-resonance down to the band, where the inductor's loss
 climbs. Not fixed yet. The tail ratio in active_inductor, which is not drawn, can re-centre L for the
 extracted capacitance without a redraw, and the trim range then needs checking at ff and ss.
+
+**Re-centring the extracted load, three attempts.** The sp bench at tt on the extracted core
+started from 39.4 degrees of range, a trim residual of 96.8 degrees, node x's self-resonance at
+2.73 GHz and a load R of 64 to 108 ohm at the held codes 26/0.
+
+- Attempt 1 turned Cc2 round so that its bottom plate sits on outb. x to VSS fell from 19.9 to
+  6.2 fF in the extracted varactor, but outb rose from 16.9 to 30.3 fF and still loads x through
+  3 pF, about 22 ohm at 2.44 GHz. The range fell to 30.2 degrees and the self-resonance stayed at
+  2.70 GHz.
+- Attempt 2 cut the loss network at x (a 5.2u/0.13u triode device and a 1 kohm rppd) and raised the
+  OTA tail mirror to 5:4. In a scratch deck that combines the load deck with the extracted
+  circulator's S-parameters, which reproduces the bench's trim within 0.4 degree, it reached a
+  residual of 9.8 degrees and 174 degrees of range at tt, but 7.4 degrees at ss_hot, S31 of +9.5 dB at
+  ff_cold and a least Re(Y) at x of -0.11 mS at ff_cold. It was rejected.
+- Attempt 3 gave the varactor pairs 1 um gates at half the width and the tail mirror 4:3. The sp
+  bench gave 63.9 degrees of range at tt with the self-resonance at 2.84 GHz and a residual of
+  84.1 degrees, and 1.4 degrees of range at ss_hot, where the hold at 85 C and 1.08 V pulls the
+  self-resonance to 2.52 GHz.
+
+None was kept, since no row passes with it and the other corners and benches were not run on it.
+The analysis behind them: at the trim point x's self-resonance sits at 2.7 to 2.85 GHz, where any
+change of L is multiplied 15 to 17 times and the loss at x by (wL_eff) squared, so steps between
+codes reach 25 degrees and the slow corner falls into the band. Moving the self-resonance to about
+3.5 GHz needs L_eff C_X about three times lower. On the extracted circulator the reference phase at
+-3 dB needs a load of -17.1 + 28.2j ohm at V_VAR 0.6 V, and the present loss leaves about +80 ohm, so
+cutting the loss enough to reach the reference breaks admittance_x at ff_cold. Two findings point
+the way. The extracted netlist counts the varactor's junctions about three times (see the tool row
+in the pending list), and the 40 fF padding capacitor at y in negative_conductance is no longer
+needed once extraction adds about 35 fF at y. With that capacitor taken out of the extracted
+netlist, code 16 at tt gave X of +26.9 ohm at 0.6 V and the self-resonance at 2.70 GHz instead of
+2.40, which re-centres L with no extra current. Both need a redraw of a drawn cell.
+
+**The loss branch at y clears the admittance at y.** While looking for a planted fault, the loss
+branch of active_inductor was moved from x to y. The least Re(Y) at y went from -0.12 to +2.17 mS at
+tt and from -0.23 to +2.34 mS at ff_cold, and at x it stayed positive at 1.45 and 1.36 mS
+(``ai_load`` at tt and ff_cold on the extracted core). The RF rows were not run with it, so it is
+not in the design, but it is the first change that has brought admittance_y above zero.
+
+**The extracted varactor's junctions are counted about three times.** Magic writes each shared
+outer-node diffusion on one finger, 32.9 um2 with 266 um of perimeter, and as=0 ps=0 on the other
+fingers. The kit's sg13_lv_nmos takes as=0 to mean that it must compute as, ad, ps and pd itself,
+so each outer node carries about 106 um2 of junction against about 33 drawn. In a copy of the
+extracted netlist x's self-resonance at code 24 moved from 2.67 to 2.85 GHz with the zeros
+replaced, and to 2.94 GHz with the drawn areas.
 
 **An unconnected port stopped LVS.** The gain cell's vcm port has no device on it, and LVS refused
 to run with "port vcm has no label". The layout gives it a labelled floating pad.

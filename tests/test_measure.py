@@ -145,10 +145,19 @@ def test_first_fall_through_zero_interpolates_and_ignores_rises():
 
 def test_step_grid_corners_only_inside_the_intervals():
     from benches import comshift_bench
-    text = comshift_bench.step_grid([(1e-9, 1.01e-9), (2e-9, 2.006e-9)], 3e-12)
+    text = comshift_bench.step_grid([(1e-9, 1.03e-9), (2e-9, 2.015e-9)], 3e-12)
     times = [float(value) for value in text.split()[0::2]]
     assert times[0] == 0.0 and times == sorted(set(times))
-    inside = [time for time in times[1:]]
-    assert all(1e-9 <= time <= 1.012e-9 or 2e-9 <= time <= 2.0061e-9 for time in inside)
-    assert max(b - a for a, b in zip(times[1:5], times[2:6])) == pytest.approx(3e-12)
+    assert all(1e-9 <= time <= 1.0325e-9 or 2e-9 <= time <= 2.0163e-9 for time in times[1:])
+    assert times[2] - times[1] == pytest.approx(5.4e-12, rel=1e-9)
+    late = comshift_bench.step_grid([(5.2e-7, 5.2003e-7)], 3e-12)
+    assert float(late.split()[4]) - float(late.split()[2]) == pytest.approx(5.4e-12, rel=1e-6)
     assert comshift_bench.step_grid([], 3e-12) == "0 0"
+
+
+def test_largest_step_reads_the_window_alone():
+    from benches import comshift_bench
+    rows = [(0.0,), (1e-9,), (1.001e-9,), (1.003e-9,), (5e-9,)]
+    assert comshift_bench.largest_step(rows, 0.9e-9, 1.1e-9) == pytest.approx(2e-12)
+    with pytest.raises(SystemExit):
+        comshift_bench.largest_step(rows, 2e-9, 3e-9)
