@@ -273,6 +273,12 @@ left as it is.
   corners force time points, and may grow to 100 ps elsewhere. The bench fails if any step in the
   fine window is longer than the fine step.
 
+**Halving the fine step.** With steps of at most 3 ps in the tone window and 100 ps elsewhere the
+phases at tt were -53.72, -21.53 and -14.56 degrees at V_VAR 0, 0.6 and 1.2 V; halving both gave
+-53.79, -21.49 and -14.50, and a uniform 3 ps step over the whole run -53.78, -21.49 and -14.51
+(``tran``, ``tran_halved`` and the earlier uniform-step ``tran`` at tt, extracted core). The uniform
+run took 55 CPU minutes for the three points, the new one 23.
+
 **Fine-step corners made longer steps than their spacing suggests.** With corners every 2.5 fine
 steps the tone window held steps of up to 4.2 ps against the 3 ps asked for, and with corners every
 2 steps up to 3.18 ps (``tran`` at tt; the bench's own step check failed both). The PWL times were

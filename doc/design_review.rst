@@ -166,7 +166,9 @@ Kicks into x, port 2 and RFIN in the ai and ring benches back them up in time.
    * - 15
      - Gear at 12 ps moves the transient phase near resonance by 14.5 degrees against .sp.
      - serious
-     - Trapezoidal integration at 3 ps, checked once against 1.5 ps (``tran_halved``).
+     - Trapezoidal integration with steps of at most 3 ps from 10 ns before each tone window and
+       up to 100 ps elsewhere. Halving both moved the phases at tt by 0.07 degree at most
+       (``tran_halved``), and a uniform 3 ps step gave the same phases within 0.05 degree.
      - ``tran``, ``power``, ``p1db``, ``tran_halved``
    * - 16
      - At ff_cold node x's self-resonance falls inside 1 to 5 GHz.
@@ -196,7 +198,7 @@ Kicks into x, port 2 and RFIN in the ai and ring benches back them up in time.
      - The series-sum test at port 2 is not a stability test, because the load alone has
        right-half-plane poles.
      - serious
-     - Closed-loop admittance at x and y, and kicks into x, port 2 and RFIN at 2 ps.
+     - Closed-loop admittance at x and y, and kicks into x, port 2 and RFIN, trapezoidal at 5 ps.
      - ``ai_load`` (admittance_x, admittance_y), ``ai``, ``ring``
    * - 21
      - The worst-corner range assumed a centred phase law, but the held code only centres it at 27 C.

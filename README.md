@@ -65,35 +65,33 @@ reference. The schematic of the same circuit tunes over 139.7 degrees at tt. Eve
 | Phase tuning range at 2.44 GHz, V_VAR 0 to 1.2 V (E) | 39.4 deg | 2.1 deg (ss_hot) | at least 90 deg | sp |
 | Same, schematic (S) | 139.7 deg | | | sp, schematic |
 | S31 over the tuning range (E) | -22.5 to -19.0 dB | -22.5 dB (tt) | -5 to -1 dB | sp |
-| Largest S11, 2.40 to 2.48 GHz (E) | -7.4 dB | -6.1 dB (ss_hot) | at most -7 dB | sp |
+| Largest S11, 2.40 to 2.48 GHz (E) | -7.37 dB | -6.10 dB (ss_hot) | at most -7 dB | sp |
 | Least Rollett K, 1 to 5 GHz (E) | 3.85 | 3.61 (ff_cold) | above 1 | sp |
 | Largest \|delta\|, 1 to 5 GHz (E) | 0.42 | 0.45 (ss_hot) | below 1 | sp |
 | Trim residual at 27 C (E) | 96.8 deg | 116.6 deg (ss_hot, ss_cold) | at most 5 deg | sp |
-| Largest phase slope over the mean slope (E) | 3.03 | | project row, 2 at tt | sp |
-| Phase sigma after trim, first 12 of 30 samples (E) | about 9.5 deg | | at most 3 deg | trim |
-| Largest step between codes, first 12 of 30 samples (E) | 25.6 deg | | project row, 10 deg | trim |
+| Largest phase slope over the mean slope (E) | 3.03 | 6.63 (ff_cold) | project row, 2 at tt | sp |
+| Phase sigma after trim, 30 samples (E) | 10.8 deg | | at most 3 deg | trim |
+| Largest step between codes, 30 samples (E) | 25.6 deg | | project row, 10 deg | trim |
+| Output phase span in the whole-circuit transient (E) | 39.2 deg | 3.5 deg (ss_cold) | at least 90 deg | tran |
 | Closed-loop Re(Y) at x, least (E) | 1.57 mS | 1.18 mS (ff_cold) | project row, above 0 | ai_load |
-| Closed-loop Re(Y) at y, least (E) | -0.12 mS | -0.23 mS (ff_cold) | project row, above 0 | ai_load |
-| Gyrator ring-down, late over early window (E) | 0.0003 | | at most 0.5 | ai |
-| Start-up after supply ramps (E) | 426 ns | 587 ns (ss_hot) | at most 1000 ns | ring |
-| Largest thin-oxide voltage during ramps (E) | 1.29 V (V_VAR 1.2 V) | 1.29 V (ff_cold) | 1.32 V | ring |
-| Power from both supplies, held codes (E) | 35.1 mW | | at most 40 mW | ring |
+| Closed-loop Re(Y) at y, least (E) | -0.116 mS | -0.227 mS (ff_cold) | project row, above 0 | ai_load |
+| Gyrator ring-down, late over early window (E) | 0.0003 | 0.0016 (ff_cold) | at most 0.5 | ai |
+| Ringing after a kick (E) | 0.0006 mV | 0.0016 mV (ss_hot) | at most 1 mV | ring |
+| Start-up after supply ramps (E) | 427 ns | 741 ns (ss_cold) | at most 1000 ns | ring |
+| Largest thin-oxide voltage during ramps (E) | 1.288 V | 1.324 V (ss_cold) | 1.32 V | ring |
+| Power from both supplies, held codes (E) | 35.1 mW | | at most 40 mW | power |
+| Noise figure at 2.44 GHz (E) | 31.6 dB | | stretch, 20 dB | noise |
 | Worst S13 of the circulator alone, 1 to 5 GHz (E) | -11.6 dB | -10.8 dB (ss_cold) | project row, -10 dB | circulator_sp |
 | Core area from LVS, four drawn cells | 63,095 um2 | | reported | core |
 | Extracted circulator alone, S21 at 2.44 GHz | -5.95 dB | -6.34 dB (ss_hot) | project row, at least -8 dB | core |
 
-The sp and trim figures are from `signoff run signoff/comshift.toml` on 2026-12-23, which was stopped
-once its sp bench and 12 of its 30 trim samples had run; the table in
-`build/signoff/comshift/spec/table.md` holds a whole run. The schematic range is from `signoff sim
+The figures are from `signoff run signoff/comshift.toml` on 2026-12-23 (commit 5bd9985, the same
+circuit as this tree), except the transient span at tt, which is from `signoff sim
+signoff/comshift.toml tran --corner tt` after the bench's step grid was corrected (the run's tt and
+ss_hot transients had failed their own step check). The schematic range is from `signoff sim
 signoff/comshift.toml sp --corner tt` on the same load circuits, before the drawn cells were entered
-and with the first cut's trim reference (-146.6 degrees, held code 20). The
-core rows are from `signoff run signoff/core.toml`. The admittance, ai, ring and circulator figures
-are from `signoff sim signoff/comshift.toml BENCH` on the same commit: ai at tt only, and ring's
-start-up, oxide voltage and power from its ramps and operating point at tt, ss_hot and ff_cold (its
-kicks ran past the bench's time-out, which has since been raised, and ss_cold was not reached). The power figure is the ring bench's operating
-point at the held codes, 2.59 mA from 1.2 V and 9.71 mA from 3.3 V, not the power bench, which also
-ran past its time-out. The tone transients (function rows), P1dB and noise were not run on this
-circuit in this session.
+and with the first cut's trim reference (-146.6 degrees, held code 20). The core rows are from
+`signoff run signoff/core.toml`.
 
 Block figures at typical, from `signoff sim signoff/comshift.toml BENCH --corner tt`:
 
