@@ -35,6 +35,9 @@ TRAN_VVAR = [0.0, 0.6, 1.2]
 TRAN_MAX_STEP = 100e-12
 GRID_SPACING = 1.8
 TONE_LEAD = 10e-9
+# The compression bench reads amplitudes alone, which trapezoidal integration keeps at 6 ps, and its
+# 126 ns of stepped levels took an hour at 3 ps.
+P1DB_STEP = 6e-12
 LOAD_VVAR = [0.0, 0.6, 1.2]
 BOLTZMANN = 1.380649e-23
 
@@ -297,33 +300,42 @@ def largest_step(rows, start, stop):
     return max(b - a for a, b in zip(times, times[1:]))
 
 
-def tran_runs(bench, held, vvar_points, stop, name, saved, amplitude_pwl, fine=()):
+def tran_runs(bench, held, vvar_points, stop, name, saved, amplitude_pwl, fine=(), step=None):
     """One transient a V_VAR point, each from its own operating point, with the logic loading the code.
 
     Each point is its own ngspice run of the same circuit text and seed, because the Icarus process
     behind d_cosim cannot restart at time zero after a reset. The runs go side by side, one thread each.
-    The step is at most bench.step inside the fine intervals, where a tone is measured, and
-    TRAN_MAX_STEP elsewhere.
+    The step is at most bench.step (or step) inside the fine intervals, where a tone is measured,
+    and bench.coarse elsewhere. stop and amplitude_pwl may also be lists with an entry a run, and
+    fine a list of interval lists.
     """
-    waves, _ = logic_waves(bench, held)
-    waves["amplitude_pwl"] = amplitude_pwl
-    waves["vvar_pwl"] = "0 {vvar}"
-    waves["grid_pwl"] = step_grid(fine, bench.step)
+    step = step or bench.step
+    count = len(vvar_points)
+
+    def each(value):
+        return value if isinstance(value, list) else [value] * count
+
+    stops, amplitudes = each(stop), each(amplitude_pwl)
+    fines = [list(intervals) for intervals in fine] if fine and isinstance(fine[0], list) else [list(fine)] * count
     largest = bench.coarse
 
     def one(index):
+        waves, _ = logic_waves(bench, held)
+        waves["amplitude_pwl"] = amplitudes[index]
+        waves["vvar_pwl"] = "0 {vvar}"
+        waves["grid_pwl"] = step_grid(fines[index], step)
         control = (f"\n.control\nset wr_singlescale\nsave {' '.join(saved)}\n"
-                   f"option method={bench.method}\ntran {bench.step:g} {stop:.4g} 0 {largest:g}\nwrdata {name}_{index}.dat {' '.join(saved)}\n")
+                   f"option method={bench.method}\ntran {step:g} {stops[index]:.4g} 0 {largest:g}\nwrdata {name}_{index}.dat {' '.join(saved)}\n")
         bench.deck(f"{name}_{index}", "tran_testbench.cir", control,
                    {"code": held.code, "gain": held.gain, "vvar": vvar_points[index]}, waves)
         return measure.read_columns(bench.folder / f"{name}_{index}.dat", 1 + len(saved))
 
-    with ThreadPoolExecutor(max_workers=len(vvar_points)) as pool:
-        runs = list(pool.map(one, range(len(vvar_points))))
-    for rows in runs:
-        for start, stop in fine:
-            if largest_step(rows, start, stop) > 1.01 * bench.step:
-                raise SystemExit(f"bench: a step of {largest_step(rows, start, stop):.3g} s inside a fine window")
+    with ThreadPoolExecutor(max_workers=count) as pool:
+        runs = list(pool.map(one, range(count)))
+    for rows, intervals in zip(runs, fines):
+        for start, end in intervals:
+            if largest_step(rows, start, end) > 1.01 * step:
+                raise SystemExit(f"bench: a step of {largest_step(rows, start, end):.3g} s inside a fine window")
     return runs
 
 
@@ -492,21 +504,30 @@ def run_p1db(bench):
     _, loaded = serial_load(held.code, held.gain, vdd=bench.vdd)
     # The lowest level sets the small-signal gain, so it sits well below the inductor's compression.
     levels = [-50.0, -40.0, -35.0, -30.0, -25.0, -20.0, -15.0, -10.0, -6.0, -3.0, 0.0, 3.0]
-    time = loaded + 150e-9
-    steps, marks = ["0 0"], []
-    for level in levels:
-        # EMF amplitude for the available power of a 50 ohm source
-        amplitude = math.sqrt(8.0 * 50.0 * 1e-3 * 10 ** (level / 10.0))
-        steps.append(f"{time:.4g} {amplitude:.5g}")
-        marks.append((time + 6e-9, time + 10.1e-9))
-        time += 10.5e-9
-        steps.append(f"{time - 0.1e-9:.4g} {amplitude:.5g}")
-    rows = tran_runs(bench, held, [0.6], time, "p1db", ["v(tone)", "v(rfout)"], " ".join(steps),
-                     [(loaded + 150e-9, time)])[0]
-    times = [row[0] for row in rows]
-    out = [row[2] for row in rows]
+    # Three runs of four levels side by side, each stepping up from no tone, so the bench does not
+    # hold the end of CI for the length of all twelve.
+    groups = [levels[k:k + 4] for k in range(0, len(levels), 4)]
+    begin = loaded + 150e-9
+    amplitudes, stops, fines, marks = [], [], [], []
+    for group in groups:
+        time = begin
+        steps = ["0 0"]
+        for level in group:
+            # EMF amplitude for the available power of a 50 ohm source
+            amplitude = math.sqrt(8.0 * 50.0 * 1e-3 * 10 ** (level / 10.0))
+            steps.append(f"{time:.6g} {amplitude:.5g}")
+            marks.append((len(stops), time + 6e-9, time + 10.1e-9))
+            time += 10.5e-9
+            steps.append(f"{time - 0.1e-9:.6g} {amplitude:.5g}")
+        amplitudes.append(" ".join(steps))
+        stops.append(time)
+        fines.append([(begin, time)])
+    runs = tran_runs(bench, held, [0.6] * len(groups), stops, "p1db", ["v(tone)", "v(rfout)"], amplitudes,
+                     fines, bench.p1db_step)
     pout = []
-    for start, stop in marks:
+    for index, start, stop in marks:
+        times = [row[0] for row in runs[index]]
+        out = [row[2] for row in runs[index]]
         amplitude = abs(measure.tone_phasor(times, out, FREQUENCY, start, stop))
         pout.append(10.0 * math.log10(amplitude ** 2 / (2.0 * 50.0) / 1e-3))
     emit("gain_small_db", pout[0] - levels[0])
@@ -521,11 +542,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(benches))
     parser.add_argument("--step", type=float, default=TRAN_STEP, help="largest time step where a tone is measured")
+    parser.add_argument("--p1db-step", type=float, default=P1DB_STEP, help="largest time step of the compression levels")
     parser.add_argument("--coarse", type=float, default=TRAN_MAX_STEP, help="largest time step outside the tone windows")
     parser.add_argument("--method", choices=("gear", "trap"), default=TRAN_METHOD)
     args = parser.parse_args(argv)
     bench = Bench()
-    bench.step, bench.coarse, bench.method = args.step, args.coarse, args.method
+    bench.step, bench.coarse, bench.method, bench.p1db_step = args.step, args.coarse, args.method, args.p1db_step
     try:
         benches[args.bench](bench)
     except (spice.SpiceError, trim.TrimError, measure.MeasureError) as error:

@@ -272,6 +272,11 @@ left as it is.
   step is now held at 3 ps only from 10 ns before the tone window, by a dummy PWL source whose
   corners force time points, and may grow to 100 ps elsewhere. The bench fails if any step in the
   fine window is longer than the fine step.
+- The compression bench still ran past its 60 minutes at 3 ps over its 126 ns of stepped levels,
+  and as the last row of the specification it starts last and holds the end of the run. It reads
+  amplitudes alone, and now runs its levels at 6 ps, in three runs of four levels side by side,
+  each stepping up from no tone. The four highest levels are bound by the integration error, not by
+  the step, and their run still took over 15 minutes (``p1db`` at tt).
 
 **Halving the fine step.** With steps of at most 3 ps in the tone window and 100 ps elsewhere the
 phases at tt were -53.72, -21.53 and -14.56 degrees at V_VAR 0, 0.6 and 1.2 V; halving both gave

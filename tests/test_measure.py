@@ -161,3 +161,24 @@ def test_largest_step_reads_the_window_alone():
     assert comshift_bench.largest_step(rows, 0.9e-9, 1.1e-9) == pytest.approx(2e-12)
     with pytest.raises(SystemExit):
         comshift_bench.largest_step(rows, 2e-9, 3e-9)
+
+
+def test_tran_runs_share_or_split_their_settings(monkeypatch, tmp_path):
+    from benches import comshift_bench
+    seen = []
+
+    def deck(name, testbench, control, params, waves):
+        seen.append((name, control.split("tran ")[1].split()[1], waves["amplitude_pwl"], waves["grid_pwl"]))
+        (tmp_path / f"{name}.dat").write_text("0 0\n5e-10 0\n5.05e-10 0\n5.1e-10 0\n1e-9 0\n")
+
+    bench = type("Bench", (), {"vdd": 1.2, "step": 3e-12, "coarse": 1e-10, "method": "trap", "folder": tmp_path})()
+    bench.deck = deck
+    monkeypatch.setattr(comshift_bench, "logic_waves", lambda bench, held: ({}, 0.0))
+    held = type("Held", (), {"code": 1, "gain": 2})()
+    comshift_bench.tran_runs(bench, held, [0.0, 1.2], 1e-9, "shared", ["v(a)"], "0 0")
+    assert [entry[1:] for entry in seen] == [("1e-09", "0 0", "0 0")] * 2
+    seen.clear()
+    comshift_bench.tran_runs(bench, held, [0.6, 0.6], [1e-9, 2e-9], "split", ["v(a)"], ["0 0", "0 1"],
+                             [[], [(0.5e-9, 0.51e-9)]], 5e-12)
+    assert [entry[1] for entry in seen] == ["1e-09", "2e-09"]
+    assert seen[1][2] == "0 1" and seen[0][3] == "0 0" and "5e-10 0" in seen[1][3]
