@@ -276,7 +276,13 @@ left as it is.
   and as the last row of the specification it starts last and holds the end of the run. It reads
   amplitudes alone, and now runs its levels at 6 ps, in three runs of four levels side by side,
   each stepping up from no tone. The four highest levels are bound by the integration error, not by
-  the step, and their run still took over 15 minutes (``p1db`` at tt).
+  the step, and their run took 24 minutes, 49 CPU minutes for the three (``p1db`` at tt).
+
+**The detuned core expands instead of compressing.** On the extracted core at tt the gain from
+RFIN to RFOUT rose from -20.9 dB at -50 dBm to -14.8 dB at +3 dBm, so the compression bench found no
+1 dB compression inside its sweep and printed no figure (``p1db`` at tt, levels read back from its
+three runs). Large signals move the bias of the detuned load towards resonance. The stretch row
+stays unmeasured until the load is re-centred.
 
 **Halving the fine step.** With steps of at most 3 ps in the tone window and 100 ps elsewhere the
 phases at tt were -53.72, -21.53 and -14.56 degrees at V_VAR 0, 0.6 and 1.2 V; halving both gave

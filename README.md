@@ -82,6 +82,7 @@ reference. The schematic of the same circuit tunes over 139.7 degrees at tt. Eve
 | Largest thin-oxide voltage during ramps (E) | 1.288 V | 1.324 V (ss_cold) | 1.32 V | ring |
 | Power from both supplies, held codes (E) | 35.1 mW | | at most 40 mW | power |
 | Noise figure at 2.44 GHz (E) | 31.6 dB | | stretch, 20 dB | noise |
+| Input 1 dB compression (E) | none up to +3 dBm; the gain expands from -20.9 to -14.8 dB | | stretch, at least -10 dBm | p1db |
 | Worst S13 of the circulator alone, 1 to 5 GHz (E) | -11.6 dB | -10.8 dB (ss_cold) | project row, -10 dB | circulator_sp |
 | Core area from LVS, four drawn cells | 63,095 um2 | | reported | core |
 | Extracted circulator alone, S21 at 2.44 GHz | -5.95 dB | -6.34 dB (ss_hot) | project row, at least -8 dB | core |
@@ -92,7 +93,9 @@ signoff/comshift.toml tran --corner tt` after the bench's step grid was correcte
 ss_hot transients had failed their own step check). The schematic range is from `signoff sim
 signoff/comshift.toml sp --corner tt` on the same load circuits, before the drawn cells were entered
 and with the first cut's trim reference (-146.6 degrees, held code 20). The core rows are from
-`signoff run signoff/core.toml`.
+`signoff run signoff/core.toml`. The compression figure is from `signoff sim signoff/comshift.toml
+p1db --corner tt` with the bench's levels split into three runs (in the signoff run the bench ran
+past its time-out).
 
 Block figures at typical, from `signoff sim signoff/comshift.toml BENCH --corner tt`:
 
