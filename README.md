@@ -73,7 +73,7 @@ reference. The schematic of the same circuit tunes over 139.7 degrees at tt. Eve
 | Largest phase slope over the mean slope (E) | 3.03 | 6.63 (ff_cold) | project row, 2 at tt | sp |
 | Phase sigma after trim, 30 samples (E) | 10.8 deg | | at most 3 deg | trim |
 | Largest step between codes, 30 samples (E) | 25.6 deg | | project row, 10 deg | trim |
-| Output phase span in the whole-circuit transient (E) | 39.2 deg | 3.5 deg (ss_cold) | at least 90 deg | tran |
+| Output phase span in the whole-circuit transient (E) | 39.2 deg | 1.9 deg (ss_hot) | at least 90 deg | tran |
 | Closed-loop Re(Y) at x, least (E) | 1.57 mS | 1.18 mS (ff_cold) | project row, above 0 | ai_load |
 | Closed-loop Re(Y) at y, least (E) | -0.116 mS | -0.227 mS (ff_cold) | project row, above 0 | ai_load |
 | Gyrator ring-down, late over early window (E) | 0.0003 | 0.0016 (ff_cold) | at most 0.5 | ai |
@@ -88,9 +88,9 @@ reference. The schematic of the same circuit tunes over 139.7 degrees at tt. Eve
 | Extracted circulator alone, S21 at 2.44 GHz | -5.95 dB | -6.34 dB (ss_hot) | project row, at least -8 dB | core |
 
 The figures are from `signoff run signoff/comshift.toml` on 2026-12-23 (commit 5bd9985, the same
-circuit as this tree), except the transient span at tt, which is from `signoff sim
-signoff/comshift.toml tran --corner tt` after the bench's step grid was corrected (the run's tt and
-ss_hot transients had failed their own step check). The schematic range is from `signoff sim
+circuit as this tree), except the transient spans, which are from the run of `.ci/run` on a clean
+clone at commit 86e3dda after the bench's step grid was corrected (the first run's tt and ss_hot
+transients had failed their own step check). The schematic range is from `signoff sim
 signoff/comshift.toml sp --corner tt` on the same load circuits, before the drawn cells were entered
 and with the first cut's trim reference (-146.6 degrees, held code 20). The core rows are from
 `signoff run signoff/core.toml`. The compression figure is from `signoff sim signoff/comshift.toml
