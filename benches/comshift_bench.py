@@ -300,24 +300,15 @@ def largest_step(rows, start, stop):
     return max(b - a for a, b in zip(times, times[1:]))
 
 
-def tran_runs(bench, held, vvar_points, stop, name, saved, amplitude_pwl, fine=(), step=None):
+def tran_runs(bench, held, vvar_points, stops, name, saved, amplitudes, fines, step=None):
     """One transient a V_VAR point, each from its own operating point, with the logic loading the code.
 
     Each point is its own ngspice run of the same circuit text and seed, because the Icarus process
     behind d_cosim cannot restart at time zero after a reset. The runs go side by side, one thread each.
-    The step is at most bench.step (or step) inside the fine intervals, where a tone is measured,
-    and bench.coarse elsewhere. stop and amplitude_pwl may also be lists with an entry a run, and
-    fine a list of interval lists.
+    stops, amplitudes and fines hold one entry a run. The step is at most bench.step (or step) inside
+    a run's fine intervals, where a tone is measured, and bench.coarse elsewhere.
     """
     step = step or bench.step
-    count = len(vvar_points)
-
-    def each(value):
-        return value if isinstance(value, list) else [value] * count
-
-    stops, amplitudes = each(stop), each(amplitude_pwl)
-    fines = [list(intervals) for intervals in fine] if fine and isinstance(fine[0], list) else [list(fine)] * count
-    largest = bench.coarse
 
     def one(index):
         waves, _ = logic_waves(bench, held)
@@ -325,17 +316,18 @@ def tran_runs(bench, held, vvar_points, stop, name, saved, amplitude_pwl, fine=(
         waves["vvar_pwl"] = "0 {vvar}"
         waves["grid_pwl"] = step_grid(fines[index], step)
         control = (f"\n.control\nset wr_singlescale\nsave {' '.join(saved)}\n"
-                   f"option method={bench.method}\ntran {step:g} {stops[index]:.4g} 0 {largest:g}\nwrdata {name}_{index}.dat {' '.join(saved)}\n")
+                   f"option method={bench.method}\ntran {step:g} {stops[index]:.4g} 0 {bench.coarse:g}\nwrdata {name}_{index}.dat {' '.join(saved)}\n")
         bench.deck(f"{name}_{index}", "tran_testbench.cir", control,
                    {"code": held.code, "gain": held.gain, "vvar": vvar_points[index]}, waves)
         return measure.read_columns(bench.folder / f"{name}_{index}.dat", 1 + len(saved))
 
-    with ThreadPoolExecutor(max_workers=count) as pool:
-        runs = list(pool.map(one, range(count)))
+    with ThreadPoolExecutor(max_workers=len(vvar_points)) as pool:
+        runs = list(pool.map(one, range(len(vvar_points))))
     for rows, intervals in zip(runs, fines):
         for start, end in intervals:
-            if largest_step(rows, start, end) > 1.01 * step:
-                raise SystemExit(f"bench: a step of {largest_step(rows, start, end):.3g} s inside a fine window")
+            longest = largest_step(rows, start, end)
+            if longest > 1.01 * step:
+                raise SystemExit(f"bench: a step of {longest:.3g} s inside a fine window")
     return runs
 
 
@@ -347,9 +339,10 @@ def run_tran(bench):
     # the gyrator for each incident volt, so -40 dBm would sit only about 4 dB below compression.
     # The tone and the fine step start 10 ns ahead of the window.
     start = window[0] - TONE_LEAD
-    runs = tran_runs(bench, held, TRAN_VVAR, window[1] + 1e-9, "tran",
+    count = len(TRAN_VVAR)
+    runs = tran_runs(bench, held, TRAN_VVAR, [window[1] + 1e-9] * count, "tran",
                      ["v(tone)", "v(rfout)"] + [f"v({bit}{k})" for bit in "tg" for k in range(5)],
-                     f"0 0 {start:.6g} 0 {start + 0.1e-9:.6g} 0.002", [(start, window[1] + 1e-9)])
+                     [f"0 0 {start:.6g} 0 {start + 0.1e-9:.6g} 0.002"] * count, [[(start, window[1] + 1e-9)]] * count)
     phases = []
     for vvar, rows in zip(TRAN_VVAR, runs):
         times = [row[0] for row in rows]
@@ -470,7 +463,7 @@ def run_power(bench):
     held = bench.held_trim()
     _, loaded = serial_load(held.code, held.gain, vdd=bench.vdd)
     start, stop = loaded + 150e-9, loaded + 170e-9
-    rows = tran_runs(bench, held, [0.6], stop, "power", ["i(vsupply)", "i(vsupplyhv)"], "0 0")[0]
+    rows = tran_runs(bench, held, [0.6], [stop], "power", ["i(vsupply)", "i(vsupplyhv)"], ["0 0"], [[]])[0]
     window = [row for row in rows if start <= row[0] <= stop]
     if len(window) < 10:
         raise SystemExit("bench: too few samples in the power window")

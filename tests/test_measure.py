@@ -163,7 +163,7 @@ def test_largest_step_reads_the_window_alone():
         comshift_bench.largest_step(rows, 2e-9, 3e-9)
 
 
-def test_tran_runs_share_or_split_their_settings(monkeypatch, tmp_path):
+def test_tran_runs_take_their_settings_run_by_run(monkeypatch, tmp_path):
     from benches import comshift_bench
     seen = []
 
@@ -175,7 +175,7 @@ def test_tran_runs_share_or_split_their_settings(monkeypatch, tmp_path):
     bench.deck = deck
     monkeypatch.setattr(comshift_bench, "logic_waves", lambda bench, held: ({}, 0.0))
     held = type("Held", (), {"code": 1, "gain": 2})()
-    comshift_bench.tran_runs(bench, held, [0.0, 1.2], 1e-9, "shared", ["v(a)"], "0 0")
+    comshift_bench.tran_runs(bench, held, [0.0, 1.2], [1e-9] * 2, "shared", ["v(a)"], ["0 0"] * 2, [[]] * 2)
     assert [entry[1:] for entry in seen] == [("1e-09", "0 0", "0 0")] * 2
     seen.clear()
     comshift_bench.tran_runs(bench, held, [0.6, 0.6], [1e-9, 2e-9], "split", ["v(a)"], ["0 0", "0 1"],
