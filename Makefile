@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl sp test signoff layout clean
+.PHONY: all rtl sp test signoff layout plots clean
 
 all: rtl
 
@@ -24,6 +24,11 @@ test: rtl
 # leaf cells of the reflective core, one GDS each in build/gds
 layout:
 	$(or $(PYTHON_EXE),python3) layout/core.py
+
+# datasheet curves from the sp folders of a finished signoff run
+RUN ?= $(BUILD)/signoff/comshift
+plots:
+	$(PYTHON) doc/plots.py $(RUN) --source "$(SOURCE)"
 
 signoff: rtl
 	$(SIGNOFF) run signoff/comshift.toml
