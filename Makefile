@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl sp test signoff layout plots clean
+.PHONY: all rtl sp test signoff layout plots flow clean
 
 all: rtl
 
@@ -24,6 +24,10 @@ test: rtl
 # leaf cells of the reflective core, one GDS each in build/gds
 layout:
 	$(or $(PYTHON_EXE),python3) layout/core.py
+
+# stock OpenROAD flow on trim_ctrl, work folders in build/flow
+flow:
+	flow/run.sh $(BUILD)/flow
 
 # datasheet curves from the sp folders of a finished signoff run
 RUN ?= $(BUILD)/signoff/comshift

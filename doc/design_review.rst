@@ -71,7 +71,8 @@ row stands in ``signoff/pending``.
      - RST_N set only TRIM, so SDO stayed unknown after reset.
      - minor
      - RST_N clears the shift register and the SDO flip-flop too.
-     - Not yet covered. The Icarus reset test is not built yet.
+     - ``logic`` (logic_bench), whose reset test fails on any unknown output, and the planted fault
+       fault_logic
    * - 10
      - A varactor bulk on its outer node simulates a device that cannot be drawn on the substrate.
      - serious
@@ -111,7 +112,8 @@ row stands in ``signoff/pending``.
        chained channels with clock skew.
      - serious
      - SDO comes from a flip-flop on the falling SCLK edge, cleared by RST_N.
-     - Not yet covered. The chained-register logic bench is not built yet.
+     - ``logic`` (logic_bench), two chained registers with the second SCLK 1 ns late, 16 loads of
+       20 bits
 
 Review of the first cut
 -----------------------
