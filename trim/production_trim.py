@@ -188,14 +188,7 @@ class NgspiceBackend:
         return {gain: level for gain, (_, level) in self.sweep(codes, "gain", code, "trim_gain").items()}
 
 
-class ModelBackend:
-    """Trim on the real-number SystemVerilog model."""
-
-    def phases(self, codes):
-        raise TrimError("the SystemVerilog model backend is not built yet")
-
-    def levels(self, code, codes):
-        raise TrimError("the SystemVerilog model backend is not built yet")
+from trim.model import ModelBackend  # noqa: E402,F401
 
 
 def main(argv=None):

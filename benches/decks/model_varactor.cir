@@ -1,0 +1,11 @@
+* varactor branch alone, seen from port 2 with x shorted to ground
+xvaractor p2 0 vvar 0 varactor
+
+* unit AC current into port 2, held at its DC level through 100 kohm
+vport2 p2dc 0 1.9
+rport2 p2dc p2 100k
+iinjectp2 0 p2 dc 0 ac 1
+
+* V_VAR through 1 kohm
+vvarsource vvar_src 0 {vvar}
+rvvar vvar_src vvar 1k
