@@ -151,7 +151,136 @@ the OTAs and the gain cell are drawn, and their capacitance-only extractions rep
 Rows marked (S) come from the same netlist at the specification's request, and (M) is the model.
 Every row is measured with the codes that the trim held on the same sample.
 
-.. include:: datasheet_table.rst
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Typical
+     - Worst corner
+     - Limit
+     - Status
+     - Bench
+   * - Phase tuning range at 2.44 GHz, VVAR 0 to 1.2 V (E)
+     - 39.4 deg
+     - 2.1 deg (ss_hot)
+     - at least 90 deg
+     - unmet
+     - sp
+   * - S31 at 2.44 GHz over the tuning range (E)
+     - -22.5 to -19.0 dB
+     - -22.5 dB (tt)
+     - -5 to -1 dB
+     - unmet
+     - sp
+   * - Largest S11, 2.40 to 2.48 GHz (E)
+     - -7.37 dB
+     - -6.10 dB (ss_hot)
+     - at most -7 dB
+     - unmet
+     - sp
+   * - Least Rollett K, 1 to 5 GHz (E)
+     - 3.85
+     - 3.61 (ff_cold)
+     - above 1
+     - met
+     - sp
+   * - Largest \|delta\|, 1 to 5 GHz (E)
+     - 0.42
+     - 0.45 (ss_hot)
+     - below 1
+     - met
+     - sp
+   * - Trim residual at 27 C (E)
+     - 96.8 deg
+     - 116.6 deg (ss_hot)
+     - at most 5 deg
+     - unmet
+     - sp
+   * - Phase sigma after trim, 30 samples (E)
+     - 10.8 deg
+     -
+     - at most 3 deg
+     - unmet
+     - trim
+   * - Phase sigma before trim, 30 samples (E)
+     - 11.0 deg
+     -
+     - printed only
+     -
+     - trim
+   * - Output phase span, whole-circuit transient (E)
+     - 39.2 deg
+     - 1.9 deg (ss_hot)
+     - at least 90 deg
+     - unmet
+     - tran
+   * - Ringing after a kick (E)
+     - 0.0006 mV
+     - 0.0016 mV (ss_hot)
+     - at most 1 mV
+     - met
+     - ring
+   * - Start-up after supply ramps (E)
+     - 427 ns
+     - 741 ns (ss_cold)
+     - at most 1000 ns
+     - met
+     - ring
+   * - Gyrator ring-down, late over early window (E)
+     - 0.0003
+     - 0.0016 (ff_cold)
+     - at most 0.5
+     - met
+     - ai
+   * - Power from both supplies (E)
+     - 35.1 mW
+     -
+     - at most 40 mW
+     - met
+     - power
+   * - Model phase against transistors (M against E)
+     - 0.25 deg
+     -
+     - at most 5 deg
+     - met
+     - model
+   * - Logic bench failures, reset test included
+     - 0
+     -
+     - at most 0
+     - met
+     - logic
+   * - Worst slack of the trim register, slow and fast
+     - 0.354, 0.115 ns
+     -
+     - at least 0
+     - met
+     - flow
+   * - Routing and placement violations
+     - 0
+     -
+     - at most 0
+     - met
+     - flow
+   * - Input 1 dB compression (E)
+     - none up to +3 dBm
+     -
+     - stretch, -10 dBm
+     -
+     - p1db
+   * - Noise figure at 2.44 GHz (E)
+     - 31.6 dB
+     -
+     - stretch, at most 20 dB
+     - unmet
+     - noise
+
+The RF, trim, transient and power figures are from the run of ``.ci/run`` on a clean clone at
+commit 86e3dda, whose circuit is the one described here, except the compression figure, which
+is from ``signoff sim signoff/comshift.toml p1db --corner tt``. The model, logic and flow rows are
+from ``signoff sim signoff/comshift.toml BENCH --corner tt`` on the tree that added them. The
+project's own rows (closed-loop admittance, oxide voltage, phase law, trim step) are in the
+README, and every unmet row is listed with its reason in ``signoff/pending``.
 
 Area
 ----

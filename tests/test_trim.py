@@ -153,9 +153,9 @@ def test_header_without_temperature_fails(tmp_path):
         spice.read_header(header)
 
 
-def test_model_backend_is_not_a_silent_pass():
-    with pytest.raises(trim.TrimError, match="not built"):
-        trim.run_trim(trim.ModelBackend(), reference=0.0)
+def test_model_backend_without_parameters_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="no such parameter file"):
+        trim.run_trim(trim.ModelBackend(tmp_path / "missing.params"), reference=0.0)
 
 
 def decode(waves, vdd=1.2):

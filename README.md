@@ -34,6 +34,8 @@ off; `SIGNOFF OPEN` means every failure is on the list in `signoff/pending`.
 make layout  # draw the core's leaf cells into build/gds (needs $PYTHON_EXE with the klayout module)
 make sp      # typical S-parameter sweep: trim, then phase and S31 against V_VAR
 make test    # the tests that CI runs
+make flow    # stock OpenROAD flow on the trim register, in build/flow
+make plots RUN=FOLDER SOURCE='signoff run at COMMIT'  # datasheet curves (needs matplotlib)
 ```
 
 `.ci/run` installs what it uses, builds the trim register for ngspice, draws the core, runs
@@ -85,6 +87,10 @@ reference. The schematic of the same circuit tunes over 139.7 degrees at tt. Eve
 | Input 1 dB compression (E) | none up to +3 dBm; the gain expands from -20.9 to -14.8 dB | | stretch, at least -10 dBm | p1db |
 | Worst S13 of the circulator alone, 1 to 5 GHz (E) | -11.6 dB | -10.8 dB (ss_cold) | project row, -10 dB | circulator_sp |
 | Core area from LVS, four drawn cells | 63,095 um2 | | reported | core |
+| Model phase against the transistors over V_VAR, held codes (M against E) | 0.25 deg | | at most 5 deg | model, by hand |
+| Failed checks of the logic bench, reset test included | 0 of 10,504 | | at most 0 | logic, by hand |
+| Worst slack of the routed trim register, slow and fast corners, 5% derate | 0.354 ns, 0.115 ns (hold) | | at least 0 | flow, by hand |
+| Routing and placement violations of the trim register | 0 | | at most 0 | flow, by hand |
 | Extracted circulator alone, S21 at 2.44 GHz | -5.95 dB | -6.34 dB (ss_hot) | project row, at least -8 dB | core |
 
 The figures are from `signoff run signoff/comshift.toml` on 2026-12-23 (commit 5bd9985, the same
@@ -96,6 +102,10 @@ and with the first cut's trim reference (-146.6 degrees, held code 20). The core
 `signoff run signoff/core.toml`. The compression figure is from `signoff sim signoff/comshift.toml
 p1db --corner tt` with the bench's levels split into three runs (in the signoff run the bench ran
 past its time-out).
+
+The model, logic and flow rows were added after that run. Their figures are from `signoff sim
+signoff/comshift.toml BENCH --corner tt` on this tree (model, logic and flow). The model trim picks
+the same codes as the transistor trim at tt (phase 26, gain 0).
 
 Block figures at typical, from `signoff sim signoff/comshift.toml BENCH --corner tt`:
 
@@ -119,8 +129,10 @@ cut's reference, before the reference was fixed again.
 | circuits/ | one subcircuit a file: circulator, varactor, ota, active_inductor, negative_conductance, trim_dac, bias, and the top comshift |
 | layout/ | the klayout.db script that draws the core's leaf cells, and the script that draws doc/layout_core.png |
 | rtl/ | trim_ctrl, the serial trim register |
-| benches/ | block decks, the command benches (`comshift_bench.py`) and their testbench circuits in `decks/` |
-| trim/ | the production trim script and its ngspice deck handling |
+| model/ | the real-number SystemVerilog model of the macro |
+| flow/ | settings, constraints and the run script of the stock OpenROAD flow on trim_ctrl |
+| benches/ | block decks, the command benches (`comshift_bench.py`, `model_bench.py`, `logic_bench.py`, `flow_bench.py`) and their testbench circuits in `decks/` |
+| trim/ | the production trim script, its ngspice deck handling and its model backend |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
-| tests/ | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| doc/ | design review table, design notes and the layout picture |
+| tests/ | pytest tests, the logic testbench in `tests/logic/`, inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| doc/ | datasheet with its curves and their script, design review table, design notes, layout picture |
