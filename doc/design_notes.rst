@@ -399,3 +399,42 @@ to run with "port vcm has no label". The layout gives it a labelled floating pad
 **Resized varactor pairs shorted outa to outb.** When the widest pair shrank from 26 to 13 fingers,
 the old outa riser on Metal5 landed under Cfix, whose bottom plate is outb. The caps were moved
 beside the ring, which removed the riser and brought the cell from 10974 to 8497 um2.
+
+**Gates toward x as the next re-centring step.** The varactor pairs put their source and drain
+junctions on the outer nodes, and through Cc2 (3 pF, nearly a short at 2.44 GHz) those junctions sit
+on x. Joining source and drain at the centre node instead, with the gates on the outer nodes biased
+to VDD and the centre to V_VAR, keeps the junctions off x and gives the same C-V range with
+V_GS = VDD - V_VAR. It needs a new varactor cell and its layout, and has not been tried.
+
+**The oxide peak at ss_cold comes from x's step during start-up.** In the ramp records of the ring
+bench at ss_cold with V_VAR 1.2 V, the 1.324 V across centre1 and outa comes 0.35 us into the slow
+VDDHV ramp that follows VDD. The OTA bias comes up, x's DC level steps, and outb follows through Cc2
+by 0.38 V. The varactor gates carry that into centre1, which reaches 1.37 V while outa stays near
+0 V. No mend has been tried.
+
+Model and logic
+---------------
+
+**The series split of the load missed by 5.8 degrees.** The model's first split took C over V_VAR
+from the varactor branch alone, with x grounded, and L as the rest of the load's reactance at
+0.6 V. The phase then differed from the extracted transistors by up to 5.80 degrees at tt
+(``model``), over the 5 degree row. The outer-node junctions couple the varactor to the near-resonant
+x side, so the branch alone is not the capacitance that the load presents. C over V_VAR is now the
+effective series capacitance that the measured reactance needs at the held codes, printed next to
+the branch-alone value, and the error is 0.25 degrees.
+
+**The inductance came out negative at low codes.** On the extracted core x resonates below 2.44 GHz
+at phase codes 0 to 17, so the inductor side is capacitive there (X down to -253 ohm). The model
+bench stopped on it at first. L is now the effective series inductance at 2.44 GHz and may be
+negative, and the bench prints how many codes are (18 at tt).
+
+**Icarus 13 traps in the model.** A case statement on a string with several items failed with
+"%cmp/u operand width mismatch", so the parameter reader uses an if/else chain. $isunknown on the
+code bits returned 1 for known codes, so the model checks them with an XOR reduction against x.
+A string parameter would not bind from the testbench into the model ("Unable to bind variable"),
+so the logic bench passes the parameter file as a macro.
+
+**A reset held low from time zero leaves the register unknown.** With RST_N low from the start of
+simulation, the asynchronous reset branch never runs, because it waits for an edge of RST_N, and
+every output stays x until the first SCLK edge. The logic bench starts RST_N high and then asserts
+it, as the tester does. The d_cosim benches pulse RST_N the same way.
