@@ -278,7 +278,7 @@ Every row is measured with the codes that the trim held on the same sample.
 The RF, trim, transient and power figures are from the run of ``.ci/run`` on a clean clone at
 commit 86e3dda, whose circuit is the one described here, except the compression figure, which
 is from ``signoff sim signoff/comshift.toml p1db --corner tt``. The model, logic and flow rows are
-from ``signoff sim signoff/comshift.toml BENCH --corner tt`` on the tree that added them. The
+from the run of ``.ci/run`` on a clean clone at commit 3a42d9a. The
 project's own rows (closed-loop admittance, oxide voltage, phase law, trim step) are in the
 README, and every unmet row is listed with its reason in ``signoff/pending``.
 

@@ -421,7 +421,11 @@ from the varactor branch alone, with x grounded, and L as the rest of the load's
 (``model``), over the 5 degree row. The outer-node junctions couple the varactor to the near-resonant
 x side, so the branch alone is not the capacitance that the load presents. C over V_VAR is now the
 effective series capacitance that the measured reactance needs at the held codes, printed next to
-the branch-alone value, and the error is 0.25 degrees.
+the branch-alone value, and the error is 0.25 degrees. Note what this leaves the row to test. At
+the held codes the model's load now equals the one-port's impedance at every V_VAR point, so the
+0.25 degrees measures the cascade with the circulator (its terms and the re-reflection at port 2)
+and not the split into L and C. The split only matters away from the held codes, where the
+model trim uses it, and there the model picks the same codes as the transistors at tt.
 
 **The inductance came out negative at low codes.** On the extracted core x resonates below 2.44 GHz
 at phase codes 0 to 17, so the inductor side is capacitive there (X down to -253 ohm). The model

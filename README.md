@@ -87,10 +87,10 @@ reference. The schematic of the same circuit tunes over 139.7 degrees at tt. Eve
 | Input 1 dB compression (E) | none up to +3 dBm; the gain expands from -20.9 to -14.8 dB | | stretch, at least -10 dBm | p1db |
 | Worst S13 of the circulator alone, 1 to 5 GHz (E) | -11.6 dB | -10.8 dB (ss_cold) | project row, -10 dB | circulator_sp |
 | Core area from LVS, four drawn cells | 63,095 um2 | | reported | core |
-| Model phase against the transistors over V_VAR, held codes (M against E) | 0.25 deg | | at most 5 deg | model, by hand |
-| Failed checks of the logic bench, reset test included | 0 of 10,504 | | at most 0 | logic, by hand |
-| Worst slack of the routed trim register, slow and fast corners, 5% derate | 0.354 ns, 0.115 ns (hold) | | at least 0 | flow, by hand |
-| Routing and placement violations of the trim register | 0 | | at most 0 | flow, by hand |
+| Model phase against the transistors over V_VAR, held codes (M against E) | 0.25 deg | | at most 5 deg | model |
+| Failed checks of the logic bench, reset test included | 0 of 10,504 | | at most 0 | logic |
+| Worst slack of the routed trim register, slow and fast corners, 5% derate | 0.354 ns, 0.115 ns (hold) | | at least 0 | flow |
+| Routing and placement violations of the trim register | 0 | | at most 0 | flow |
 | Extracted circulator alone, S21 at 2.44 GHz | -5.95 dB | -6.34 dB (ss_hot) | project row, at least -8 dB | core |
 
 The figures are from `signoff run signoff/comshift.toml` on 2026-12-23 (commit 5bd9985, the same
@@ -103,9 +103,11 @@ and with the first cut's trim reference (-146.6 degrees, held code 20). The core
 p1db --corner tt` with the bench's levels split into three runs (in the signoff run the bench ran
 past its time-out).
 
-The model, logic and flow rows were added after that run. Their figures are from `signoff sim
-signoff/comshift.toml BENCH --corner tt` on this tree (model, logic and flow). The model trim picks
-the same codes as the transistor trim at tt (phase 26, gain 0).
+The model, logic and flow rows were added after that run. Their figures are from the run of
+`.ci/run` on a clean clone at commit 3a42d9a, with nothing beside it, which also gave the same RF,
+trim and power figures as above. The model trim picks the same codes as the transistor trim at tt
+(phase 26, gain 0). At the held codes the model's load is the one-port's own impedance, so the model
+row checks the cascade with the circulator, not the split of the load into L and C.
 
 Block figures at typical, from `signoff sim signoff/comshift.toml BENCH --corner tt`:
 
