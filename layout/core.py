@@ -439,42 +439,44 @@ def varactor(layout):
     middle = (0.5, 10.0)
     lower = (0.5, 18.0)
     gap = 4.0
-    pitch = finger + 2.0
+    # The wells are on different centre nets, so they need 1.8 um of PWell between them (NW.b1).
+    pitch = finger + 2.6
 
     block = Block(layout, "varactor")
 
-    # pairs, each mirrored about x = 0 and joined at its own centre bar
-    pairs, bars, outa_bands, outb_bands = [], {}, [], []
+    # pairs, each mirrored about x = 0 in its own well, tied at the centre
+    pairs, bars, outa_gates, outb_gates = [], {}, [], []
     for k, (fingers, centre) in enumerate(rows):
         y = k * pitch
         width = span(fingers, length)
-        left = Mos(block, "nmos", finger, length, fingers, -gap / 2 - width, y)
-        right = Mos(block, "nmos", finger, length, fingers, gap / 2, y)
-        gates = [left.gate("top"), right.gate("top")]
-        bars[centre] = block.box("m1", gates[0][0], gates[0][1], gates[1][2], gates[1][3])
-        for device, bands in ((left, outa_bands), (right, outb_bands)):
-            bands.append(device.drop(0, y + 0.2, y + finger - 0.2))
-            device.drop(1, y + 0.2, y + finger - 0.2)
+        left = Mos(block, "pmos", finger, length, fingers, -gap / 2 - width, y)
+        right = Mos(block, "pmos", finger, length, fingers, gap / 2, y)
+        outa_gates.append(left.gate("bottom"))
+        outb_gates.append(right.gate("bottom"))
+        # The tie stops 1 um short of the fingers' ends, because ntap1 draws nBuLay round itself, and
+        # that has to keep 3.2 um from the next pair's (NBL.c) and 2.2 um from its well (NBL.d).
+        tie = block.tap("ntap1", -0.5, y + 1.0, 0.5, y + finger - 1.0)
+        bar = block.box("m1", left.strips[0] - 0.13, y + finger + 0.25, right.strips[-1] + 0.13, y + finger + 0.65)
+        for centre_x in left.strips + right.strips:
+            block.box("m1", centre_x - 0.13, y + finger, centre_x + 0.13, bar[3])
+        block.box("m1", tie[0], tie[3], tie[2], bar[3])
+        block.box("nwell", left.left - 0.31, y - 0.31, right.right + 0.31, y + finger + 0.31)
+        bars[centre] = bar
         pairs.append((left, right))
     left, right = pairs[0]
-    column(block, -gap / 2 - 2.5, -gap / 2 - 0.5, outa_bands)
-    column(block, gap / 2 + 0.5, gap / 2 + 2.5, outb_bands)
 
     # bias resistors, tops aligned
     # The ends that join sit side by side: vvar above RC1 and RTOP, centre2 below RTOP and RMID,
     # centre3 above RMID and RBOTTOM. Only centre1 leaves from a lower pad on its own.
-    top = -3.0
-    ra = Resistor(block, "rhigh", *outer, left.left + 1.0, top - outer[1])
-    rb = Resistor(block, "rhigh", *outer, right.right - 1.0 - outer[0], top - outer[1])
+    top = -4.0
+    ra = Resistor(block, "rhigh", *outer, -gap / 2 - 3.25, top - outer[1])
+    rb = Resistor(block, "rhigh", *outer, gap / 2 + 2.75, top - outer[1])
     rc1, rtop, rmid, rbottom = (Resistor(block, "rhigh", *size, x, top - size[1])
                                 for size, x in ((feed, -3.25), (upper, -1.25), (middle, 0.75), (lower, 2.75)))
     vvar = block.box("m1", rc1.high[0], rc1.high[1], rtop.high[2], rc1.high[3])
     block.box("m1", rmid.high[0], rmid.high[1], rbottom.high[2], rmid.high[3])
     block.box("m1", rtop.low[0], rtop.low[1], rmid.low[2], rtop.low[3])
     block.box("m1", rmid.low[0], rtop.low[1], rmid.low[2], rmid.low[3])
-    for resistor, band in ((ra, outa_bands[0]), (rb, outb_bands[0])):
-        block.via("m1", "m2", *resistor.high)
-        block.box("m2", resistor.high[0], resistor.high[1], resistor.high[2], band[3])
 
     # centre wires down the middle, each onto its own bar
     # centre1 steps left below the pairs to pass between RC1 and RTOP.
@@ -502,25 +504,37 @@ def varactor(layout):
     floor = ring[0][1] + 0.6
     cc1 = Capacitor(block, *coupling, ring[2][0] - 3.6 - coupling[0], floor)
     cc2 = Capacitor(block, *coupling, ring[3][2] + 3.6, floor)
-    cfix = Capacitor(block, *fixed, -fixed[0] / 2, ring[1][3] + 2.6)
+    cfix = Capacitor(block, *fixed, -fixed[0] / 2, ring[1][3] + 3.0)
 
-    # outa, out to Cc1 on Metal5 and up to Cfix on TopMetal1
-    rail = outa_bands[0]
-    x0 = left.left + 0.5
-    block.via("m2", "m5", x0, rail[1], x0 + 3.5, rail[3])
-    block.box("m5", cc1.bottom[2] - 1.0, rail[1], x0 + 3.5, rail[3])
-    block.via("m5", "tm1", x0, rail[1], x0 + 3.0, rail[3])
-    block.box("tm1", x0, rail[1], x0 + 3.0, cfix.top[1] + 3.0)
-    block.box("tm1", x0, cfix.top[1], cfix.top[0] + 3.0, cfix.top[1] + 3.0)
+    # outa and outb columns over the inner fingers, one via onto each gate bar
+    # Keep them narrow and off the centre wires, since every femtofarad on outb loads x through Cc2.
+    low = (top + 1.25, top + 2.95)
+    high = (ring[1][3] + 0.3, cfix.bottom[1] - 0.3)
+    columns = {"outa": (-gap / 2 - 0.99, -gap / 2 - 0.65), "outb": (gap / 2 + 0.65, gap / 2 + 0.99)}
+    for name, gate_bars in (("outa", outa_gates), ("outb", outb_gates)):
+        x0, x1 = columns[name]
+        block.box("m2", x0, low[0], x1, high[1])
+        for bar in gate_bars:
+            onto_bar(block, x0, x1, bar)
 
-    # outb, up to Cfix on Metal5 and out to Cc2 on TopMetal1
-    rail = outb_bands[0]
-    x1 = right.right - 0.5
-    block.via("m2", "m5", x1 - 3.5, rail[1], x1, rail[3])
-    block.box("m5", x1 - 3.5, rail[1], x1, cfix.bottom[1] + 3.0)
-    block.box("m5", cfix.bottom[2] - 1.0, cfix.bottom[1], x1, cfix.bottom[1] + 3.0)
-    block.via("m5", "tm1", x1 - 3.0, rail[1], x1, rail[3])
-    block.box("tm1", x1 - 3.0, rail[1], cc2.top[0] + 3.0, rail[3])
+    # outa, out to Cc1 on Metal5 at the bottom and up to Cfix on TopMetal1
+    x1 = columns["outa"][1]
+    block.via("m2", "m5", ra.x0, low[0], x1, low[1])
+    block.box("m5", cc1.bottom[2] - 1.0, low[0], x1, low[0] + 0.8)
+    block.via("m2", "tm1", x1 - 1.95, high[0], x1, high[1])
+    block.box("tm1", x1 - 1.95, high[0], x1, cfix.top[1] + 2.0)
+
+    # outb, out to Cc2 on TopMetal1 at the bottom and up to Cfix on Metal5
+    x0 = columns["outb"][0]
+    block.via("m2", "tm1", x0, low[0], rb.x1, low[1])
+    block.box("tm1", x0, low[0], cc2.top[0] + 3.0, low[1])
+    block.via("m2", "m5", x0, high[0], x0 + 1.95, high[1])
+    block.box("m5", x0, high[0], x0 + 1.95, cfix.bottom[1] + 1.0)
+
+    # RA and RB up into the stacks
+    for resistor in (ra, rb):
+        block.via("m1", "m2", *resistor.high)
+        block.box("m2", resistor.high[0], resistor.high[1], resistor.high[2], low[0] + 0.5)
 
     block.label("m1", "vss", (ring[0][0] + ring[0][2]) / 2, (ring[0][1] + ring[0][3]) / 2)
     block.label("m1", "vvar", (vvar[0] + vvar[2]) / 2, (vvar[1] + vvar[3]) / 2)
