@@ -56,14 +56,14 @@ AI_GAINS = [31]
 # Bias nodes that must settle to their healthy operating point after a ramp.
 SETTLE_NODES = ["xdut.vbu", "xdut.itail", "xdut.vcm", "xdut.ild"]
 
-# Thin-oxide nodes probed in the ring bench: (gate, channel) pairs inside the macro.
+# Thin-oxide nodes probed in the ring bench: the two sides of each oxide inside the macro.
 OXIDE_PAIRS = [
-    ("xdut.xvaractor.centre1", "xdut.xvaractor.outa"),
-    ("xdut.xvaractor.centre1", "xdut.xvaractor.outb"),
-    ("xdut.xvaractor.centre2", "xdut.xvaractor.outa"),
-    ("xdut.xvaractor.centre2", "xdut.xvaractor.outb"),
-    ("xdut.xvaractor.centre3", "xdut.xvaractor.outa"),
-    ("xdut.xvaractor.centre3", "xdut.xvaractor.outb"),
+    ("xdut.centre1", "xdut.xvaractor.outa"),
+    ("xdut.centre1", "xdut.xvaractor.outb"),
+    ("xdut.centre2", "xdut.xvaractor.outa"),
+    ("xdut.centre2", "xdut.xvaractor.outb"),
+    ("xdut.centre3", "xdut.xvaractor.outa"),
+    ("xdut.centre3", "xdut.xvaractor.outb"),
     ("xdut.x", "xdut.xinductor.xota1.tail"),
     ("xdut.vcm", "xdut.xinductor.xota1.tail"),
     ("xdut.vcm", "xdut.xinductor.xota2.tail"),

@@ -14,7 +14,10 @@ rvvar vvar_src vvar 1k
 
 * load blocks as in the macro
 * The circulator's bias diode sits on ild, and vigain reads the gain current.
-xvaractor p2 xv vvar 0 varactor
+xvaractor p2 xv vvar 0 centre1 centre2 centre3 varactor
+xwell1 centre1 0 cparasitic c=36f
+xwell2 centre2 0 cparasitic c=24f
+xwell3 centre3 0 cparasitic c=59f
 vsense xv x dc 0
 xinductor x y vcm itail vdd 0 active_inductor
 xgain y vcm igainsense vdd 0 negative_conductance

@@ -22,9 +22,11 @@ xcvcm vcm vss cap_cmim w=36.5u l=36.5u
 * The rppd sets the fixed part and the triode nMOS (gate on itail) the part that
 * grows with the trim current. Both sit behind 2 pF so the gyrator DC loop is untouched.
 xcloss x loss cap_cmim w=36.5u l=36.5u
-* about 560 ohm
-xrloss loss vss vss rppd w=2u l=4.2u b=0
-* 4 units of 5u/0.5u at VDS = 0
-xgloss loss itail vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=2.9p ad=2.9p ps=21.16u pd=21.16u
+* about 930 ohm
+* Six tenths of the first cut's loss. With the varactor junctions off x the full loss left R near
+* +33 ohm at tt, and half of it let |delta| pass 1 at ff_cold with the gain code at its top.
+xrloss loss vss vss rppd w=2u l=7u b=0
+* 3 units of 4u/0.5u at VDS = 0
+xgloss loss itail vss vss sg13_lv_nmos w=12u l=0.5u ng=3 as=1.74p ad=1.74p ps=12.87u pd=12.87u
 
 .ends active_inductor

@@ -3,9 +3,17 @@
 
 * reflective core
 xcirculator rfin p2 rfout ild vddhv vss circulator
-xvaractor p2 x vvar vss varactor
+xvaractor p2 x vvar vss centre1 centre2 centre3 varactor
 xinductor x y vcm itail vdd vss active_inductor
 xgain y vcm igain vdd vss negative_conductance
+
+* n-well junctions of the varactor pairs
+* Zero-bias estimates from the drawn wells, with the area and sidewall coefficients of the kit's
+* deep n-well diode. With that diode model in their place the load deck's operating point failed
+* at ss_cold.
+xwell1 centre1 vss cparasitic c=36f
+xwell2 centre2 vss cparasitic c=24f
+xwell3 centre3 vss cparasitic c=59f
 
 * trim and bias
 xdac t0 t1 t2 t3 t4 idac vbu vdd vss trim_dac

@@ -1,16 +1,18 @@
 * varactor: three anti-series pMOS varactor pairs on staggered bias taps, with their DC blocks
 * Junctions on every MOS: as = ad = w*0.145u, ps = pd = w + ng*0.29u.
 
-.subckt varactor p2 x vvar vss
+.subckt varactor p2 x vvar vss centre1 centre2 centre3
+* The centres are ports so that the parent can hang each pair's n-well junction on them. The kit's
+* pMOS model takes the well as its bulk and has no well diode, and extraction adds none.
 
 * DC blocks, 3 pF each
 xcc1 p2 outa cap_cmim w=44.7u l=44.7u
 xcc2 outb x cap_cmim w=44.7u l=44.7u
 
 * fixed part of the series capacitance
-* Carries part of the series capacitance so the MOS pairs stay small. Pairs large enough to carry
-* it alone load x through Cc2 and resonate with the inductor near 2 GHz.
-xcfix outa outb cap_cmim w=16.6u l=16.6u
+* Carries the part of the series capacitance that does not tune. Sized with the pairs so that the
+* series capacitance at V_VAR 0.6 V stays where the trim reference puts it.
+xcfix outa outb cap_cmim w=13.6u l=13.6u
 
 * varactor pairs
 * The gates sit on the outer nodes and source, drain and n-well on the centre, so the diffusion and
@@ -18,13 +20,14 @@ xcfix outa outb cap_cmim w=16.6u l=16.6u
 * sat on x through Cc2 and pulled its self-resonance into the band. A centre above the gate inverts
 * the channel, so C still rises with V_VAR.
 * Each pair's C-V step sits at a different V_VAR, because its centre takes V_VAR at 1, 0.65 or 0.42.
-* Sizes 30u, 15u and 65u at 0.5u spread the phase so that no 0.1 V step is much steeper than the mean.
-xvar1a centre1 outa centre1 centre1 sg13_lv_pmos w=30u l=0.5u ng=6 as=4.35p ad=4.35p ps=31.74u pd=31.74u
-xvar1b centre1 outb centre1 centre1 sg13_lv_pmos w=30u l=0.5u ng=6 as=4.35p ad=4.35p ps=31.74u pd=31.74u
-xvar2a centre2 outa centre2 centre2 sg13_lv_pmos w=15u l=0.5u ng=3 as=2.175p ad=2.175p ps=15.87u pd=15.87u
-xvar2b centre2 outb centre2 centre2 sg13_lv_pmos w=15u l=0.5u ng=3 as=2.175p ad=2.175p ps=15.87u pd=15.87u
-xvar3a centre3 outa centre3 centre3 sg13_lv_pmos w=65u l=0.5u ng=13 as=9.425p ad=9.425p ps=68.77u pd=68.77u
-xvar3b centre3 outb centre3 centre3 sg13_lv_pmos w=65u l=0.5u ng=13 as=9.425p ad=9.425p ps=68.77u pd=68.77u
+* Sizes 50u, 25u and 100u at 0.5u give about 65 ohm of reactance swing at tt. The pMOS swing is 3.4:1
+* against 5.8:1 for the nMOS pairs, so the pairs are wider and Cfix smaller than before.
+xvar1a centre1 outa centre1 centre1 sg13_lv_pmos w=50u l=0.5u ng=10 as=7.25p ad=7.25p ps=52.9u pd=52.9u
+xvar1b centre1 outb centre1 centre1 sg13_lv_pmos w=50u l=0.5u ng=10 as=7.25p ad=7.25p ps=52.9u pd=52.9u
+xvar2a centre2 outa centre2 centre2 sg13_lv_pmos w=25u l=0.5u ng=5 as=3.625p ad=3.625p ps=26.45u pd=26.45u
+xvar2b centre2 outb centre2 centre2 sg13_lv_pmos w=25u l=0.5u ng=5 as=3.625p ad=3.625p ps=26.45u pd=26.45u
+xvar3a centre3 outa centre3 centre3 sg13_lv_pmos w=100u l=0.5u ng=20 as=14.5p ad=14.5p ps=105.8u pd=105.8u
+xvar3b centre3 outb centre3 centre3 sg13_lv_pmos w=100u l=0.5u ng=20 as=14.5p ad=14.5p ps=105.8u pd=105.8u
 
 * outer nodes to VSS, about 25 kohm each
 * RA and RB against Cc1 and Cc2 set how fast the outer nodes recover from a step of V_VAR or of

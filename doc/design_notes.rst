@@ -400,11 +400,69 @@ to run with "port vcm has no label". The layout gives it a labelled floating pad
 the old outa riser on Metal5 landed under Cfix, whose bottom plate is outb. The caps were moved
 beside the ring, which removed the riser and brought the cell from 10974 to 8497 um2.
 
-**Gates toward x as the next re-centring step.** The varactor pairs put their source and drain
-junctions on the outer nodes, and through Cc2 (3 pF, nearly a short at 2.44 GHz) those junctions sit
-on x. Joining source and drain at the centre node instead, with the gates on the outer nodes biased
-to VDD and the centre to V_VAR, keeps the junctions off x and gives the same C-V range with
-V_GS = VDD - V_VAR. It needs a new varactor cell and its layout, and has not been tried.
+**Attempt 4 on the extracted load: pMOS pairs with their gates toward x.** The nMOS pairs put their
+source and drain junctions on the outer nodes, and through Cc2 (3 pF, nearly a short at 2.44 GHz)
+those junctions sat on x. The pairs are now sg13_lv_pmos devices with source, drain and n-well joined
+at the centre and the gates on the outer nodes. With the gates at 0 V DC and the centre at a fraction
+of V_VAR, the channel inverts once the centre passes about 0.35 V, so C still rises with V_VAR. Their
+swing is 3.4:1 (56 to 186 fF for 30 um) against 5.8:1 for the nMOS device, so the pairs grew from 30,
+15 and 65 um to 50, 25 and 100 um and Cfix shrank from 16.6 to 13.6 um a side. With the first cut's
+sizes and the full loss at x, x's self-resonance at tt moved from 2.73 to 3.68 GHz on the extracted
+core, but R at the held codes stayed at +33 ohm and |S31| at -32 to -22 dB (``sp`` at tt).
+
+**The n-well junction is in no netlist.** The kit's pMOS takes the well as its bulk and has no well
+diode, and the extraction adds none, so the centres carried nothing to VSS. From the drawn wells
+and the area and sidewall coefficients of the kit's deep n-well diode, the zero-bias junctions are
+36, 24 and 59 fF on centre1, centre2 and centre3. Added to a copy of the extracted load deck at the
+held codes, they moved X by +16, +26 and +39 ohm at V_VAR 0, 0.6 and 1.2 V, because the gates pass
+part of them onto outb and so onto x. The varactor now brings the centres out as ports and the top
+level hangs these three estimates on them. The kit's diode model in their place stopped the load
+deck's operating point at ss_cold, so the estimates are linear.
+
+**The loss at x had to come down with the junctions gone.** The AC-coupled loss at x was sized when
+the junctions detuned the load. On the extracted core with the pMOS pairs, the full loss left R at
++33 ohm and the gain step ran to code 31 without reaching -3 dB. Cutting it to a third gave R of
+-16 ohm at tt but K below 1 at ff_cold, and to half gave |delta| of 1.03 and a least Re(Y) at x of
+-0.03 mS at ff_cold with the gain code at 31. At six tenths the sp bench gives (held codes 20/31 at tt
+and 6/31 at ff_cold):
+
+============  ===========  ==========  ==========  ==============  ================
+corner        phase range  residual    S31 (dB)    R at 0.6 V      x self-resonance
+============  ===========  ==========  ==========  ==============  ================
+tt            165.4 deg    0.41 deg    -18.3 to    +12.3 ohm       3.19 GHz
+                                       -11.4
+ff_cold       203.9 deg    0.42 deg    -10.2 to    -12.7 ohm       3.12 GHz
+                                       -4.0
+ss_hot        3.9 deg      26.3 deg    -17.9 to    +146 ohm        2.87 GHz
+                                       -15.4
+============  ===========  ==========  ==========  ==============  ================
+
+The least Re(Y) at x at ff_cold is +0.21 mS (``ai_load``). Phase range and trim coverage are met at
+tt and ff_cold for the first time on the extracted core. The slow corners are not. The ss die trims
+at 27 C and 1.2 V to phase code 31, and at 85 C and 1.08 V its R climbs to +146 ohm, while the
+ff die's R falls by 25 ohm from 27 to -40 C. A fixed loss and a gain code trimmed at 27 C cannot
+hold R over that drift. The gain cell's current follows the gain DAC alone, and the step that
+remains is the replica bias that would make it follow the OTA output branch over temperature.
+
+**The as=0 fingers no longer touch a signal node.** Magic still writes as=0 ps=0 on all but one
+finger of each shared diffusion, and the kit then computes the areas itself. With the pMOS pairs
+those fingers have source, drain and bulk on one centre net, and in the other cells only the
+dummies carry as=0 (core LVS netlists), so no signal node takes the over-count any more.
+
+**The gain code no longer moves the phase.** With the pMOS pairs, gain codes 0 to 31 change L at the
+held phase code by at most 0.1 nH, about 1.6 ohm at 2.44 GHz, against the 23 degrees of trimmed
+phase that they moved on the nMOS pairs (model bench at tt). The trim residual after both steps is
+0.41 degree at tt.
+
+**The ring bench's operating point failed at ss_cold.** With the six-tenths loss and the linear
+well estimates, the healthy operating point of the ring deck at ss_cold with both codes at 31 failed
+in gmin and source stepping ("singular matrix" at the bias block's pcas node), where the half loss
+with the diode model had converged. A higher itl1 and rshunt did not help, while abstol=1e-11 and
+vntol=1e-5 converged, so every comshift bench now runs with those tolerances.
+
+**The padding at y stays.** With the pMOS pairs the held phase code is 20 at tt, 6 at ff_cold and 31
+at ss. Taking the 40 fF at y out would lower L at every code and push the fast die towards code 0,
+so it is kept as the centre of the trim range.
 
 **The oxide peak at ss_cold comes from x's step during start-up.** In the ramp records of the ring
 bench at ss_cold with V_VAR 1.2 V, the 1.324 V across centre1 and outa comes 0.35 us into the slow

@@ -430,9 +430,9 @@ def ota(layout):
 def varactor(layout):
     # sizes follow the schematic: fingers in each device of a pair and its centre, rows from the bottom
     finger, length = 5.0, 0.5
-    rows = [(13, "centre3"), (6, "centre1"), (3, "centre2")]
+    rows = [(20, "centre3"), (10, "centre1"), (5, "centre2")]
     coupling = (44.7, 44.7)
-    fixed = (16.6, 16.6)
+    fixed = (13.6, 13.6)
     outer = (0.5, 8.5)
     feed = (0.5, 10.0)
     upper = (0.5, 15.0)
@@ -487,6 +487,7 @@ def varactor(layout):
         bottom = {"centre1": jog[0], "centre2": rtop.low[1], "centre3": rmid.high[1]}[centre]
         block.box("m2", x - 0.2, bottom, x + 0.2, bar[3])
         onto_bar(block, x - 0.2, x + 0.2, bar)
+        block.label("m2", centre, x, bar[1])
     block.box("m2", -2.2, jog[0], -0.8, jog[1])
     block.box("m2", -2.2, rc1.low[1], -1.8, jog[1])
     block.box("m2", rc1.low[0], rc1.low[1], -1.8, rc1.low[3])

@@ -13,7 +13,7 @@ from trim import spice
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 CELLS = ["circulator", "varactor", "ota", "negative_conductance", "trim_dac", "bias"]
 PROBES = ["xdut.vbu", "xdut.itail", "xdut.vcm", "xdut.p2", "xdut.x", "xdut.xinductor.xota1.tail",
-          "xdut.xinductor.xota2.tail", "xdut.xvaractor.centre1", "xdut.xvaractor.centre3"]
+          "xdut.xinductor.xota2.tail", "xdut.centre1", "xdut.centre3"]
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None or not PDK.exists(),
                                 reason="needs ngspice and the IHP SG13G2 kit")

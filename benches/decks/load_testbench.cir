@@ -1,5 +1,8 @@
 * LC load alone, biased by the macro's own DACs and mirrors, seen from port 2 and from x
-xvaractor p2 x vvar 0 varactor
+xvaractor p2 x vvar 0 centre1 centre2 centre3 varactor
+xwell1 centre1 0 cparasitic c=36f
+xwell2 centre2 0 cparasitic c=24f
+xwell3 centre3 0 cparasitic c=59f
 xinductor x y vcm itail vdd 0 active_inductor
 xgain y vcm igain vdd 0 negative_conductance
 xdac t0 t1 t2 t3 t4 idac vbu vdd 0 trim_dac

@@ -7,7 +7,10 @@ xdacgain g0 g1 g2 g3 g4 idacgain vbu vdd 0 trim_dac
 * load branch, cut off from port 2
 * It stays in so that the bias block sees the same currents as in the macro. Its port-2 end is
 * held at the circulator's DC level through 100 kohm.
-xvaractor p2load x vvar 0 varactor
+xvaractor p2load x vvar 0 centre1 centre2 centre3 varactor
+xwell1 centre1 0 cparasitic c=36f
+xwell2 centre2 0 cparasitic c=24f
+xwell3 centre3 0 cparasitic c=59f
 xinductor x y vcm itail vdd 0 active_inductor
 xgain y vcm igain vdd 0 negative_conductance
 vhold p2hold 0 1.9

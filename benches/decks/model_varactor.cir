@@ -1,5 +1,8 @@
 * varactor branch alone, seen from port 2 with x shorted to ground
-xvaractor p2 0 vvar 0 varactor
+xvaractor p2 0 vvar 0 centre1 centre2 centre3 varactor
+xwell1 centre1 0 cparasitic c=36f
+xwell2 centre2 0 cparasitic c=24f
+xwell3 centre3 0 cparasitic c=59f
 
 * unit AC current into port 2, held at its DC level through 100 kohm
 vport2 p2dc 0 1.9
