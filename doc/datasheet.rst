@@ -10,9 +10,9 @@ and a gain code (GAIN) sets a negative conductance at the gyrator's inner node, 
 reflection a designed gain. Both codes are loaded through a serial trim register and are found once
 per die by the production trim.
 
-The macro does not meet its specification yet. Layout capacitance at the gyrator's nodes detunes
-the extracted load, so the tuning range, S31 and the trim rows are far from their limits. The
-table of characteristics lists every row with its figure, met or not.
+The macro does not meet its specification yet. The extracted load tunes over more than 90 degrees
+and trims to the reference at tt and ff_cold, but not at ss_hot and ss_cold, and S31 stays below
+its window at every corner. The table of characteristics lists every row with its figure, met or not.
 
 Pins
 ----

@@ -57,11 +57,14 @@ copies both into their latches on a rising SCLK edge while SUPD is high. RST_N s
 The macro's RF and trim rows are judged on the extracted core: the circulator, the varactor, the
 OTAs and the gain cell are drawn by `layout/core.py`, pass DRC and LVS (`signoff run
 signoff/core.toml`, SIGNOFF PASS), and their capacitance-only extractions replace their schematics
-in every bench of `signoff/comshift.toml`. The extracted core does not work yet. Layout capacitance
-at the gyrator's nodes pulls node x's self-resonance down to 2.2 to 2.7 GHz, the load's resistance
-at 2.44 GHz rises to 64 to 158 ohm, and the phase DAC runs to its end without reaching the trim
-reference. The schematic of the same circuit tunes over 139.7 degrees at tt. Every unmet row stands in
-`signoff/pending` with its figure.
+in every bench of `signoff/comshift.toml`. The varactor pairs are pMOS devices whose source, drain
+and well sit on each pair's centre, which keeps their junctions off node x, and the top level hangs
+an estimate of each well's junction on the centres, because neither the kit's pMOS model nor the
+extraction carries it. On this core the load tunes and trims at tt and ff_cold, while the slow
+corners are far off: the ss die trims to the end of the phase DAC at 27 C, and at 1.08 V its loss
+climbs past +120 ohm. S31 stays below its window at every corner, because the gain cell that is
+stable at ff_cold with its code at the top cannot bring R below zero at tt. Every unmet row stands
+in `signoff/pending` with its figure.
 
 | Figure | Typical | Worst corner | Limit | Run |
 |---|---|---|---|---|
