@@ -464,11 +464,19 @@ vntol=1e-5 converged, so every comshift bench now runs with those tolerances.
 at ss. Taking the 40 fF at y out would lower L at every code and push the fast die towards code 0,
 so it is kept as the centre of the trim range.
 
-**The oxide peak at ss_cold comes from x's step during start-up.** In the ramp records of the ring
-bench at ss_cold with V_VAR 1.2 V, the 1.324 V across centre1 and outa comes 0.35 us into the slow
-VDDHV ramp that follows VDD. The OTA bias comes up, x's DC level steps, and outb follows through Cc2
-by 0.38 V. The varactor gates carry that into centre1, which reaches 1.37 V while outa stays near
-0 V. No mend has been tried.
+**The oxide peak at ss_cold comes from the bias steps during start-up.** With the pMOS pairs, ``signoff
+sim signoff/comshift.toml ring --corner ss_cold`` at commit 21df4ff gave 1.345 V across centre1 and
+outa with V_VAR 1.2 V (limit 1.32), against 0.770 V at 0.6 V and 1.045 V at 0 V. Read from that
+run's ramp records: centre1 sits at 1.194 V in steady state, 0.13 V under the limit, because it
+takes the whole of V_VAR through its own resistor while outa and outb rest at 0 V. In the slow ramp
+with VDD first, the OTA bias comes up 2.3 us in, x steps from 0.02 V to about 0.7 V within 0.1 us,
+and outb follows through Cc2 by about 0.4 V. The gate capacitance of the 50 um pair carries part of
+that step onto centre1, which peaks at 1.438 V while outa is at 0.093 V: the centre is held only
+through its bias resistor (20 squares of rhigh), so a fast step on an outer node reaches it through
+the gate capacitance. The VDDHV-first ramp gives 1.338 V when the same step comes. Two mends are
+recorded, not tried: centre1 on a tap of V_VAR below 1 (which moves the phase law and the trim reference), or a
+soft start of the OTA tails that slows x's step (which costs start-up time, 741 ns of 1000 at
+ss_cold in the same run).
 
 Model and logic
 ---------------
