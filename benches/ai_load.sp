@@ -4,6 +4,10 @@
 
 .param code=0 gain=0 vvar=0.6 inx=1 iny=0
 
+* KLU: at ss_cold with phase code 0 and gain code 31 the Sparse solver failed gmin, source and
+* transient stepping to the operating point (NaN at the circulator), while KLU converged
+.option klu
+
 xdut rfin rfout vvar iref t0 t1 t2 t3 t4 g0 g1 g2 g3 g4 vdd vddhv 0 comshift
 
 * supplies

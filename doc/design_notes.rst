@@ -460,6 +460,14 @@ in gmin and source stepping ("singular matrix" at the bias block's pcas node), w
 with the diode model had converged. A higher itl1 and rshunt did not help, while abstol=1e-11 and
 vntol=1e-5 converged, so every comshift bench now runs with those tolerances.
 
+**The admittance bench's operating point failed at ss_cold.** In the clean-clone ``.ci/run`` at
+commit 951a511, ``ai_load`` at ss_cold with phase code 0 and gain code 31 failed gmin, source and
+transient stepping with the Sparse solver (NaN at the circulator's nodes), and the run reached its
+45-minute limit retrying the remaining cases, so admittance at x and y gave no value there. The
+same deck with ``.option klu`` converged, and ``signoff sim signoff/comshift.toml ai_load --corner
+ss_cold`` then ran all twelve cases in 5.5 minutes: least Re(Y) +0.755 mS at x and -0.111 mS at y
+(phase code 0, gain code 31, V_VAR 0). The bench now runs with KLU, as the command benches do.
+
 **The padding at y stays.** With the pMOS pairs the held phase code is 20 at tt, 6 at ff_cold and 31
 at ss. Taking the 40 fF at y out would lower L at every code and push the fast die towards code 0,
 so it is kept as the centre of the trim range.
