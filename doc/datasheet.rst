@@ -11,8 +11,8 @@ reflection a designed gain. Both codes are loaded through a serial trim register
 per die by the production trim.
 
 The macro does not meet its specification yet. The extracted load tunes over more than 90 degrees
-and trims to the reference at tt and ff_cold, but not at ss_hot and ss_cold, and S31 stays below
-its window at every corner. The table of characteristics lists every row with its figure, met or not.
+and trims to the reference at tt and ff_cold, but not at ss_hot and ss_cold, and S31 leaves its
+window at every corner. The table of characteristics lists every row with its figure, met or not.
 
 Pins
 ----
@@ -148,7 +148,7 @@ Characteristics
 
 The RF and trim rows are measured on the extracted core (E): the circulator, the varactor network,
 the OTAs and the gain cell are drawn, and their capacitance-only extractions replace the schematics.
-Rows marked (S) come from the same netlist at the specification's request, and (M) is the model.
+(M) is the model.
 Every row is measured with the codes that the trim held on the same sample.
 
 .. list-table::
@@ -161,62 +161,62 @@ Every row is measured with the codes that the trim held on the same sample.
      - Status
      - Bench
    * - Phase tuning range at 2.44 GHz, VVAR 0 to 1.2 V (E)
-     - 39.4 deg
-     - 2.1 deg (ss_hot)
+     - 165.4 deg
+     - 3.9 deg (ss_hot)
      - at least 90 deg
-     - unmet
+     - unmet at ss_hot, ss_cold
      - sp
    * - S31 at 2.44 GHz over the tuning range (E)
-     - -22.5 to -19.0 dB
-     - -22.5 dB (tt)
+     - -18.3 to -11.4 dB
+     - -18.3 dB (tt)
      - -5 to -1 dB
      - unmet
      - sp
    * - Largest S11, 2.40 to 2.48 GHz (E)
-     - -7.37 dB
-     - -6.10 dB (ss_hot)
+     - -7.53 dB
+     - -6.40 dB (ss_hot)
      - at most -7 dB
-     - unmet
+     - unmet at ss_hot, ss_cold
      - sp
    * - Least Rollett K, 1 to 5 GHz (E)
-     - 3.85
-     - 3.61 (ff_cold)
+     - 3.83
+     - 2.30 (ff_cold)
      - above 1
      - met
      - sp
    * - Largest \|delta\|, 1 to 5 GHz (E)
-     - 0.42
-     - 0.45 (ss_hot)
+     - 0.425
+     - 0.456 (ss_hot)
      - below 1
      - met
      - sp
    * - Trim residual at 27 C (E)
-     - 96.8 deg
-     - 116.6 deg (ss_hot)
+     - 0.41 deg
+     - 26.3 deg (ss_hot, ss_cold)
      - at most 5 deg
-     - unmet
+     - unmet at ss_hot, ss_cold
      - sp
    * - Phase sigma after trim, 30 samples (E)
-     - 10.8 deg
+     - 29.4 deg
      -
      - at most 3 deg
      - unmet
      - trim
    * - Phase sigma before trim, 30 samples (E)
-     - 11.0 deg
+     - 103.6 deg
      -
      - printed only
      -
      - trim
    * - Output phase span, whole-circuit transient (E)
-     - 39.2 deg
-     - 1.9 deg (ss_hot)
+     - 163.2 deg
+     - 3.84 deg (ss_hot)
      - at least 90 deg
-     - unmet
+     - unmet at ss_hot, ss_cold
      - tran
    * - Ringing after a kick (E)
-     - 0.0006 mV
-     - 0.0016 mV (ss_hot)
+     - 0.00064 mV
+     - 0.437 mV (ff_cold)
      - at most 1 mV
      - met
      - ring
@@ -227,25 +227,25 @@ Every row is measured with the codes that the trim held on the same sample.
      - met
      - ring
    * - Gyrator ring-down, late over early window (E)
-     - 0.0003
-     - 0.0016 (ff_cold)
+     - 0.0101
+     - 0.157 (ff_cold)
      - at most 0.5
      - met
      - ai
    * - Power from both supplies (E)
-     - 35.1 mW
+     - 35.0 mW
      -
      - at most 40 mW
      - met
      - power
    * - Model phase against transistors (M against E)
-     - 0.25 deg
+     - 0.45 deg
      -
      - at most 5 deg
      - met
      - model
    * - Logic bench failures, reset test included
-     - 0
+     - 0 of 10,504
      -
      - at most 0
      - met
@@ -266,28 +266,28 @@ Every row is measured with the codes that the trim held on the same sample.
      - none up to +3 dBm
      -
      - stretch, -10 dBm
-     -
+     - no figure
      - p1db
    * - Noise figure at 2.44 GHz (E)
-     - 31.6 dB
+     - 31.1 dB
      -
      - stretch, at most 20 dB
      - unmet
      - noise
 
-The RF, trim, transient and power figures are from the run of ``.ci/run`` on a clean clone at
-commit 86e3dda, whose circuit is the one described here, except the compression figure, which
-is from ``signoff sim signoff/comshift.toml p1db --corner tt``. The model, logic and flow rows are
-from the run of ``.ci/run`` on a clean clone at commit 3a42d9a. The
-project's own rows (closed-loop admittance, oxide voltage, phase law, trim step) are in the
-README, and every unmet row is listed with its reason in ``signoff/pending``.
+Every figure in the table is from the run of ``.ci/run`` on a clean clone at commit 1ea5a9a on
+2026-12-23, with ../shared beside it. The compression bench steps the tone from -50 to +3 dBm and
+finds no compression inside that sweep, so the stretch row has no figure. The project's own rows
+(closed-loop admittance, oxide voltage, phase law, trim step) are in the README with the same run,
+and every unmet row is listed with its reason in ``signoff/pending``.
 
 Area
 ----
 
-The drawn core (circulator, varactor network, two OTAs and the gain cell) covers 63,095 um2, the
-sum of the four cells' areas from LVS in ``signoff run signoff/core.toml``. The circulator takes
-51,878 um2 of it, mostly its MIM capacitors. The DACs, the bias and the trim register are not drawn
+The four drawn cells (circulator, varactor network, OTA and gain cell) cover 63,845 um2, the sum
+of their areas from LVS in ``signoff run signoff/core.toml`` of the same run; with the OTA cell
+counted twice, as the active inductor uses two, the core comes to 64,862 um2. The circulator
+takes 51,878 um2, mostly its MIM capacitors, and the varactor network 9,246 um2. The DACs, the bias and the trim register are not drawn
 yet.
 
 .. image:: layout_core.png

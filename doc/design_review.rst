@@ -212,3 +212,22 @@ Kicks into x, port 2 and RFIN in the ai and ring benches back them up in time.
      - minor
      - The function transients drive at -50 dBm. Both stretch rows stay printed as unmet.
      - ``tran``, ``p1db``, ``noise``
+
+Where findings 11 to 22 stand in the run of ``.ci/run`` on a clean clone at commit 1ea5a9a
+(2026-12-23, extracted core, figures as the README gives them):
+
+- 11 and 18: open. The gain code runs to 31 at every corner and S31 is -18.3 to -11.4 dB at tt.
+- 12 and 21: open at the slow corners. The range is 165.4 degrees at tt and 203.9 at ff_cold, but
+  3.9 at ss_hot and 12.5 at ss_cold, where the die trims to phase code 31 and R at 0.6 V climbs to
+  +125 to +146 ohm.
+- 13: the reference copies the input device; the gm drift over temperature was not printed on the
+  extracted OTA (open item tail_tracking).
+- 14: open. Steps reach 122.8 degrees over 30 samples at tt; the residual is 0.41 degree at tt and
+  0.42 at ff_cold, 26.3 at the slow corners.
+- 15: fixed; the halving run is in the design notes.
+- 16: printed. Node x resonates at 3.19 GHz at tt and 2.77 to 3.12 GHz at the other corners; the
+  least Re(Y) at x is +0.211 mS (ff_cold).
+- 17: open. The largest slope over the mean slope is 3.41 at tt.
+- 19: open (replica_bias); the gain cell follows the gain DAC alone.
+- 20: built. Admittance at x is met at every corner; at y it falls to -0.351 mS at ff_cold.
+- 22: done. The compression bench finds no compression up to +3 dBm; the noise figure is 31.1 dB.

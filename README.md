@@ -62,57 +62,53 @@ and well sit on each pair's centre, which keeps their junctions off node x, and 
 an estimate of each well's junction on the centres, because neither the kit's pMOS model nor the
 extraction carries it. On this core the load tunes and trims at tt and ff_cold, while the slow
 corners are far off: the ss die trims to the end of the phase DAC at 27 C, and at 1.08 V its loss
-climbs past +120 ohm. S31 stays below its window at every corner, because the gain cell that is
-stable at ff_cold with its code at the top cannot bring R below zero at tt. Every unmet row stands
-in `signoff/pending` with its figure.
+climbs past +120 ohm. S31 stays below its window at tt and at the slow corners, because the gain
+cell that is stable at ff_cold with its code at the top cannot bring R below zero at tt. Every
+unmet row stands in `signoff/pending` with its figure.
 
-| Figure | Typical | Worst corner | Limit | Run |
-|---|---|---|---|---|
-| Phase tuning range at 2.44 GHz, V_VAR 0 to 1.2 V (E) | 39.4 deg | 2.1 deg (ss_hot) | at least 90 deg | sp |
-| Same, schematic (S) | 139.7 deg | | | sp, schematic |
-| S31 over the tuning range (E) | -22.5 to -19.0 dB | -22.5 dB (tt) | -5 to -1 dB | sp |
-| Largest S11, 2.40 to 2.48 GHz (E) | -7.37 dB | -6.10 dB (ss_hot) | at most -7 dB | sp |
-| Least Rollett K, 1 to 5 GHz (E) | 3.85 | 3.61 (ff_cold) | above 1 | sp |
-| Largest \|delta\|, 1 to 5 GHz (E) | 0.42 | 0.45 (ss_hot) | below 1 | sp |
-| Trim residual at 27 C (E) | 96.8 deg | 116.6 deg (ss_hot, ss_cold) | at most 5 deg | sp |
-| Largest phase slope over the mean slope (E) | 3.03 | 6.63 (ff_cold) | project row, 2 at tt | sp |
-| Phase sigma after trim, 30 samples (E) | 10.8 deg | | at most 3 deg | trim |
-| Largest step between codes, 30 samples (E) | 25.6 deg | | project row, 10 deg | trim |
-| Output phase span in the whole-circuit transient (E) | 39.2 deg | 1.9 deg (ss_hot) | at least 90 deg | tran |
-| Closed-loop Re(Y) at x, least (E) | 1.57 mS | 1.18 mS (ff_cold) | project row, above 0 | ai_load |
-| Closed-loop Re(Y) at y, least (E) | -0.116 mS | -0.227 mS (ff_cold) | project row, above 0 | ai_load |
-| Gyrator ring-down, late over early window (E) | 0.0003 | 0.0016 (ff_cold) | at most 0.5 | ai |
-| Ringing after a kick (E) | 0.0006 mV | 0.0016 mV (ss_hot) | at most 1 mV | ring |
-| Start-up after supply ramps (E) | 427 ns | 741 ns (ss_cold) | at most 1000 ns | ring |
-| Largest thin-oxide voltage during ramps (E) | 1.288 V | 1.324 V (ss_cold) | 1.32 V | ring |
-| Power from both supplies, held codes (E) | 35.1 mW | | at most 40 mW | power |
-| Noise figure at 2.44 GHz (E) | 31.6 dB | | stretch, 20 dB | noise |
-| Input 1 dB compression (E) | none up to +3 dBm; the gain expands from -20.9 to -14.8 dB | | stretch, at least -10 dBm | p1db |
-| Worst S13 of the circulator alone, 1 to 5 GHz (E) | -11.6 dB | -10.8 dB (ss_cold) | project row, -10 dB | circulator_sp |
-| Core area from LVS, four drawn cells | 63,095 um2 | | reported | core |
-| Model phase against the transistors over V_VAR, held codes (M against E) | 0.25 deg | | at most 5 deg | model |
-| Failed checks of the logic bench, reset test included | 0 of 10,504 | | at most 0 | logic |
-| Worst slack of the routed trim register, slow and fast corners, 5% derate | 0.354 ns, 0.115 ns (hold) | | at least 0 | flow |
-| Routing and placement violations of the trim register | 0 | | at most 0 | flow |
-| Extracted circulator alone, S21 at 2.44 GHz | -5.95 dB | -6.34 dB (ss_hot) | project row, at least -8 dB | core |
+Run A is the run of `.ci/run` on a clean clone at commit 1ea5a9a on 2026-12-23, with ../shared
+beside it and an empty HOME; every figure below is from its `signoff run` of the two
+configurations unless the Run column names another.
 
-The figures are from `signoff run signoff/comshift.toml` on 2026-12-23 (commit 5bd9985, the same
-circuit as this tree), except the transient spans, which are from the run of `.ci/run` on a clean
-clone at commit 86e3dda after the bench's step grid was corrected (the first run's tt and ss_hot
-transients had failed their own step check). The schematic range is from `signoff sim
-signoff/comshift.toml sp --corner tt` on the same load circuits, before the drawn cells were entered
-and with the first cut's trim reference (-146.6 degrees, held code 20). The core rows are from
-`signoff run signoff/core.toml`. The compression figure is from `signoff sim signoff/comshift.toml
-p1db --corner tt` with the bench's levels split into three runs (in the signoff run the bench ran
-past its time-out).
+| Figure | Typical | Worst corner | Limit | Status | Run |
+|---|---|---|---|---|---|
+| Phase tuning range at 2.44 GHz, V_VAR 0 to 1.2 V (E) | 165.4 deg | 3.9 deg (ss_hot) | at least 90 deg | unmet at ss_hot, ss_cold | A, sp |
+| S31 over the tuning range (E) | -18.3 to -11.4 dB | -18.3 dB (tt) | -5 to -1 dB | unmet | A, sp |
+| Largest S11, 2.40 to 2.48 GHz (E) | -7.53 dB | -6.40 dB (ss_hot) | at most -7 dB | unmet at ss_hot, ss_cold | A, sp |
+| Least Rollett K, 1 to 5 GHz (E) | 3.83 | 2.30 (ff_cold) | above 1 | met | A, sp |
+| Largest \|delta\|, 1 to 5 GHz (E) | 0.425 | 0.456 (ss_hot) | below 1 | met | A, sp |
+| Trim residual at 27 C (E) | 0.41 deg | 26.3 deg (ss_hot, ss_cold) | at most 5 deg | unmet at ss_hot, ss_cold | A, sp |
+| Largest phase slope over the mean slope (E) | 3.41 | 3.41 (ss_cold) | project row, 2 at tt | unmet | A, sp |
+| Phase sigma after trim, 30 samples (E) | 29.4 deg | | at most 3 deg | unmet | A, trim |
+| Phase sigma before trim, 30 samples (E) | 103.6 deg | | printed only | | A, trim |
+| Phase sigma at V_VAR 0 and 1.2 V with the held code, 30 samples (E) | 83.5, 16.7 deg | | printed only | | A, trim |
+| Largest step between codes, 30 samples (E) | 122.8 deg | | project row, 10 deg | unmet | A, trim |
+| Output phase span in the whole-circuit transient (E) | 163.2 deg | 3.84 deg (ss_hot) | at least 90 deg | unmet at ss_hot, ss_cold | A, tran |
+| Closed-loop Re(Y) at x, least (E) | 0.688 mS | 0.211 mS (ff_cold) | project row, above 0 | met | A, ai_load |
+| Closed-loop Re(Y) at y, least (E) | -0.181 mS | -0.351 mS (ff_cold) | project row, above 0 | unmet | A, ai_load |
+| Gyrator ring-down, late over early window (E) | 0.0101 | 0.157 (ff_cold) | at most 0.5 | met | A, ai |
+| Ringing after a kick (E) | 0.00064 mV | 0.437 mV (ff_cold) | at most 1 mV | met | A, ring |
+| Start-up after supply ramps (E) | 427 ns | 741 ns (ss_cold) | at most 1000 ns | met | A, ring |
+| Distance from the healthy operating point after ramps (E) | 2.9e-6 % | 6.4e-6 % (ff_cold) | project row, 2 % | met | A, ring |
+| Largest thin-oxide voltage during ramps (E) | 1.305 V | 1.345 V (ss_cold) | at most 1.32 V | unmet at ss_cold | A, ring |
+| Power from both supplies, held codes (E) | 35.0 mW | | at most 40 mW | met | A, power |
+| Noise figure at 2.44 GHz (E) | 31.1 dB | | stretch, 20 dB | unmet | A, noise |
+| Input 1 dB compression (E) | none up to +3 dBm; small-signal gain -14.2 dB | | stretch, at least -10 dBm | no figure | A, p1db |
+| Worst S13 of the circulator alone, 1 to 5 GHz (E) | -11.6 dB | -10.8 dB (ss_cold) | project row, -10 dB | met | A, circulator_sp |
+| Model phase against the transistors over V_VAR, held codes (M against E) | 0.45 deg | | at most 5 deg | met | A, model |
+| Failed checks of the logic bench, reset test included | 0 of 10,504 | | at most 0 | met | A, logic |
+| Worst slack of the routed trim register, slow and fast corners, 5% derate | 0.354 ns, 0.115 ns (hold) | | at least 0 | met | A, flow |
+| Routing and placement violations of the trim register | 0 | | at most 0 | met | A, flow |
+| Extracted circulator alone, S21 at 2.44 GHz | -5.95 dB | -6.34 dB (ss_hot) | project row, at least -8 dB | met | A, core |
+| Core area from LVS, the four drawn cells | 63,845 um2 | | reported | | A, core |
 
-The model, logic and flow rows were added after that run. Their figures are from the run of
-`.ci/run` on a clean clone at commit 3a42d9a, with nothing beside it, which also gave the same RF,
-trim and power figures as above. The model trim picks the same codes as the transistor trim at tt
-(phase 26, gain 0). At the held codes the model's load is the one-port's own impedance, so the model
-row checks the cascade with the circulator, not the split of the load into L and C.
+The compression bench steps the tone from -50 to +3 dBm and finds no compression inside that
+sweep, so its stretch row has no figure and the bench says so. The model row compares the model
+with the transistors at the held codes, where the model's load is the one-port's own impedance, so
+it checks the cascade with the circulator, not the split of the load into L and C. The model trim
+picks the same codes as the transistor trim at tt (phase 20, gain 31, model bench of run A).
 
-Block figures at typical, from `signoff sim signoff/comshift.toml BENCH --corner tt`:
+Block figures at typical, from run A:
 
 | Block | Figure | Value | Bench |
 |---|---|---|---|
@@ -120,12 +116,13 @@ Block figures at typical, from `signoff sim signoff/comshift.toml BENCH --corner
 | circulator, extracted | S11, S22, S33 | -8.21, -12.75, -8.33 dB | circulator_sp |
 | circulator, extracted | S31 (isolation), worst S13 over 1 to 5 GHz | -28.4, -11.6 dB | circulator_sp |
 | circulator | current from 3.3 V | 10.2 mA | circulator_sp |
-| LC load at the held codes, schematic | R at V_VAR 0, 0.6, 1.2 V | 17.5, 21.0, 23.4 ohm | sp |
-| LC load at the held codes, schematic | X at V_VAR 0, 0.6, 1.2 V | -58.2, -19.6, +2.6 ohm | sp |
-| LC load at the held codes, schematic | self-resonance of node x | 3.35 GHz | sp |
+| LC load at the held codes (phase 20, gain 31), extracted | R at V_VAR 0, 0.6, 1.2 V | +10.6, +12.3, +14.5 ohm | sp |
+| LC load at the held codes, extracted | X at V_VAR 0, 0.6, 1.2 V | -21.5, +18.1, +57.4 ohm | sp |
+| LC load at the held codes, extracted | self-resonance of node x | 3.19 GHz | sp |
 
-The load figures come from the sp bench's load deck at the codes that the trim held with the first
-cut's reference, before the reference was fixed again.
+At the other corners the sp bench of run A gives R at V_VAR 0.6 V of -12.7 ohm at ff_cold (phase
+code 6), +146 ohm at ss_hot and +125 ohm at ss_cold (phase code 31), and node x resonates at 3.12,
+2.87 and 2.77 GHz.
 
 ## Layout of the repository
 
