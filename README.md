@@ -45,9 +45,9 @@ core.toml for DRC, LVS and one row on the drawn cells alone), and prints `signof
 Every command bench trims its own circuit first. The runs of one process corner and seed share
 that trim through `build/trim/`, keyed by a hash of the conditions, models, seed, cells and trim
 code. Deleting the folder forces a new trim. The signoff run of the macro is the long part of
-CI. Its benches took 456 CPU minutes in the run on commit 5bd9985, about an hour on 8 cores, most
-of it the 30 trimmed mismatch samples, the supply ramps and kicks, and the tone transients, and the
-compression bench runs last.
+CI. In run A (below) `.ci/run` took 77 minutes on 8 cores, and the spec group of the macro's
+signoff run reported 4277 s of it, most of that the 30 trimmed mismatch samples, the supply ramps
+and kicks, the tone transients and the compression bench, which runs last.
 
 The trim register takes ten bits on SDI, MSB first, the phase code and then the gain code, and
 copies both into their latches on a rising SCLK edge while SUPD is high. RST_N sets both codes to 16.
