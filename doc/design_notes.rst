@@ -466,7 +466,11 @@ transient stepping with the Sparse solver (NaN at the circulator's nodes), and t
 45-minute limit retrying the remaining cases, so admittance at x and y gave no value there. The
 same deck with ``.option klu`` converged, and ``signoff sim signoff/comshift.toml ai_load --corner
 ss_cold`` then ran all twelve cases in 5.5 minutes: least Re(Y) +0.755 mS at x and -0.111 mS at y
-(phase code 0, gain code 31, V_VAR 0). The bench now runs with KLU, as the command benches do.
+(phase code 0, gain code 31, V_VAR 0). The failure was the solver's, not a second state of the
+circuit: with phase code 0 and V_VAR 0 at ss_cold, ``op`` under KLU and under Sparse gives the same
+node voltages to seven digits at gain code 0, and at gain code 31 KLU gives the same circulator and
+bias voltages with x 6 mV higher and 0.09 mA more from VDD, the gain cell's current. The bench now
+runs with KLU, as the command benches do.
 
 **The padding at y stays.** With the pMOS pairs the held phase code is 20 at tt, 6 at ff_cold and 31
 at ss. Taking the 40 fF at y out would lower L at every code and push the fast die towards code 0,
