@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl sp test signoff layout plots flow clean
+.PHONY: all rtl sp p1db test signoff layout plots flow clean
 
 all: rtl
 
@@ -14,9 +14,13 @@ $(BUILD)/rtl/trim_ctrl: rtl/trim_ctrl.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -o $@ $<
 
-# typical S-parameter sweep: phase and S31 against V_VAR
-sp: rtl
+# typical S-parameter sweep: phase and S31 against V_VAR, on the drawn core
+sp: layout
 	$(SIGNOFF) sim signoff/comshift.toml sp --corner tt
+
+# compression point of the stretch row p1db at typical, outside CI (about 15 minutes on 4 cores)
+p1db: rtl layout
+	$(SIGNOFF) sim signoff/p1db.toml p1db --corner tt
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
@@ -34,7 +38,7 @@ RUN ?= $(BUILD)/signoff/comshift
 plots:
 	$(PYTHON) doc/plots.py $(RUN) --source "$(SOURCE)"
 
-signoff: rtl
+signoff: rtl layout
 	$(SIGNOFF) run signoff/comshift.toml
 
 clean:

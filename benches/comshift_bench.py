@@ -3,11 +3,7 @@
 import argparse
 from concurrent.futures import ThreadPoolExecutor
 import cmath
-import fcntl
-import hashlib
-import json
 import math
-import re
 import os
 import sys
 from pathlib import Path
@@ -20,21 +16,25 @@ from trim import production_trim as trim  # noqa: E402
 from trim import spice  # noqa: E402
 
 DECKS = ROOT / "benches" / "decks"
-CACHE = ROOT / "build" / "trim"
 LOGIC_IMAGE = ROOT / "build" / "rtl" / "trim_ctrl"
 FREQUENCY = 2.44e9
 VVAR_POINTS = [round(0.1 * step, 1) for step in range(13)]
 SCLK_PERIOD = 20e-9
 EDGE = 100e-12
-# Trapezoidal at 3 ps: Gear at 12 ps put the phase near resonance 14 degrees off the S-parameter
-# sweep, and halving this step moves it by less than half a degree (tran_halved).
-TRAN_STEP = 3e-12
+# Trapezoidal at 4 ps: Gear at 12 ps put the phase near resonance 14 degrees off the S-parameter
+# sweep, and 6 ps moved it by 0.6 degree against 3 ps; halving 4 ps must move it by less than half a
+# degree (tran_halved).
+TRAN_STEP = 4e-12
 TRAN_METHOD = "trap"
-TRAN_VVAR = [0.0, 0.6, 1.2]
+TRAN_VVAR = [0.0, 1.2]
 # Outside the tone windows the step may grow to 100 ps, where only the bias and the logic move.
 TRAN_MAX_STEP = 100e-12
 GRID_SPACING = 1.8
-TONE_LEAD = 10e-9
+# The tone starts 8 ns ahead of its window, and the window holds 10 periods. In the 4 ps run at tt
+# the phase in such a window agreed within 0.05 degree with a 20-period window 10 ns after the
+# tone's start, and a window 4 ns after the start was 0.4 degree short.
+TONE_LEAD = 8e-9
+TONE_WINDOW = 10 / FREQUENCY
 # The compression bench reads amplitudes alone, which trapezoidal integration keeps at 6 ps, and its
 # 126 ns of stepped levels took an hour at 3 ps.
 P1DB_STEP = 6e-12
@@ -42,16 +42,20 @@ LOAD_VVAR = [0.0, 0.6, 1.2]
 BOLTZMANN = 1.380649e-23
 
 RAMP_WINDOW = 3e-6
-# Largest step after a fast ramp. At ramp/200 the 3 us window of a 100 ns ramp took 6,000 steps, and
-# the settling it measures is judged against 1000 ns.
-RAMP_MAX_STEP = 2e-9
+# Largest step of every ramp run, the slow ramp's print step: the settling it measures is judged
+# against 1000 ns. The fast ramp's window took 6,000 steps at ramp/200 and about 1,500 at 2 ns.
+RAMP_MAX_STEP = 10e-9
 KICK_AT = 2e-9
 KICK_PLACES = ["x", "p2", "rf"]
-# Trapezoidal at 5 ps, 20 points in a period of a 10 GHz mode. Trapezoidal integration adds no damping
-# of its own, where Gear at 2 ps takes roughly a quarter off such a mode every 10 ns.
+# Trapezoidal at 10 ps, 10 points in a period of a 10 GHz mode. Trapezoidal integration maps a
+# growing mode to a growing one and adds no damping of its own at any step, where Gear at 2 ps takes
+# roughly a quarter off such a mode every 10 ns. Halving the step moved the ring-down at ff_cold
+# (phase and gain codes 31, V_VAR 0, kick at x) from 0.0371 to 0.0362.
 KICK_METHOD = "trap"
-KICK_STEP = 5e-12
+KICK_STEP = 10e-12
 AI_GAINS = [31]
+# The sp sweep and the trim's last step read the same point in two decks of one draw.
+HELD_PHASE_TOLERANCE = 0.05
 
 # Bias nodes that must settle to their healthy operating point after a ramp.
 SETTLE_NODES = ["xdut.vbu", "xdut.itail", "xdut.vcm", "xdut.ild"]
@@ -84,28 +88,13 @@ class Bench:
             raise SystemExit(f"bench: {missing} is not set; run it through signoff")
         self.header = spice.read_header(self.header_path)
 
-    def held_trim(self, full_sweep=False):
-        """The production trim of this run's circuit and sample, shared with the runs of the same circuit.
+    def at_trim_conditions(self):
+        return (self.temp, self.vdd, self.vddhv) == (trim.TRIM_TEMP, trim.NOMINAL_VDD, trim.NOMINAL_VDDHV)
 
-        The trim runs at 27 C and nominal supplies whatever the corner's, so every bench of one process
-        corner and seed trims the same deck. The first run to get here trims and writes the result
-        under build/trim; the others wait on its lock and read it. The key covers every input.
-        """
-        backend = trim.NgspiceBackend(self.header_path, self.netlist, self.folder)
-        key = trim_key(backend, full_sweep)
-        CACHE.mkdir(parents=True, exist_ok=True)
-        with open(CACHE / f"{key}.lock", "w") as lock:
-            fcntl.flock(lock, fcntl.LOCK_EX)
-            stored = CACHE / f"{key}.json"
-            if stored.exists():
-                record = json.loads(stored.read_text())
-                print(f"trim: read from {stored}, trimmed in {record['folder']}", file=sys.stderr)
-                return trim.TrimResult.from_record(record)
-            result = trim.run_trim(backend, full_sweep=full_sweep)
-            partial = stored.with_suffix(".part")
-            partial.write_text(json.dumps(dict(result.record(), folder=str(self.folder))))
-            partial.replace(stored)
-            return result
+    def held_trim(self, full_sweep=False):
+        """The production trim of this run's own circuit and sample, at 27 C and nominal supplies."""
+        with trim.NgspiceBackend(self.header_path, self.netlist, self.folder) as backend:
+            return trim.run_trim(backend, full_sweep=full_sweep)
 
     def deck(self, name, testbench, control, params, substitutions=None, options=spice.FAST_OPTIONS):
         body = (DECKS / testbench).read_text()
@@ -116,24 +105,6 @@ class Bench:
         text = spice.compose(f"comshift {name}", self.header, self.netlist,
                              body + control + f'\necho "{spice.DONE}"\n.endc\n', params, options=options)
         return spice.run(text, self.folder, name)
-
-
-def trim_key(backend, full_sweep):
-    """Hash of what the trim reads: conditions, models and seed, cells, parents, testbench and trim code."""
-    # Comment lines name the bench and the corner, and the header's own V_VAR is overridden by the trim.
-    def plain(text):
-        return "\n".join(line for line in text.splitlines()
-                         if line.strip() and not line.lstrip().startswith("*") and not re.match(r"\.param\s+vvar=", line))
-
-    digest = hashlib.sha256()
-    header = spice.at_conditions(backend.header, temp=trim.TRIM_TEMP, vdd=trim.NOMINAL_VDD, vddhv=trim.NOMINAL_VDDHV)
-    parts = [header, Path(backend.netlist).read_text()] + [path.read_text() for path in spice.PARENTS]
-    parts += [(DECKS / "sp_testbench.cir").read_text(), Path(trim.__file__).read_text(), Path(spice.__file__).read_text()]
-    for part in parts:
-        digest.update(plain(part).encode())
-        digest.update(b"\0")
-    digest.update(f"full_sweep={full_sweep}".encode())
-    return digest.hexdigest()[:24]
 
 
 def emit(name, value, digits=4):
@@ -182,8 +153,14 @@ def run_sp(bench):
         emit(f"s13_worst_vvar{vvar}_db", max(measure.db20(row[2]) for row in rows))
     emit("phase_range_deg", measure.phase_span_deg(phases))
     emit("phase_slope_ratio", measure.slope_ratio(phases))
+    # residual from the trim's last step, which reads the phase with both held codes
+    emit("trim_phase_deg", held.phase_deg)
     emit("trim_residual_deg", held.residual_deg)
     emit("trim_gain_error_db", held.gain_error_db)
+    if bench.at_trim_conditions():
+        own = phases[VVAR_POINTS.index(trim.TRIM_VVAR)]
+        if trim.distance_deg(own, held.phase_deg) > HELD_PHASE_TOLERANCE:
+            raise SystemExit(f"bench: the trim read {held.phase_deg:.3f} deg with the held codes, the sweep {own:.3f}")
     emit("held_code", held.code)
     emit("held_gain", held.gain)
     load_at_held_codes(bench, held)
@@ -216,7 +193,7 @@ def run_trim(bench):
     # every code, for the steps between codes
     held = bench.held_trim(full_sweep=True)
     reference = trim.REFERENCE_DEG
-    emit("phase_deg", reference + trim.wrap_deg(held.phases[held.code] - reference))
+    emit("phase_deg", reference + trim.wrap_deg(held.phase_deg - reference))
     emit("phase_untrimmed_deg", reference + trim.wrap_deg(held.phases[trim.MID_CODE] - reference))
 
     # ends of the tuning range with the held codes, for an array that shares one phase code
@@ -334,10 +311,10 @@ def tran_runs(bench, held, vvar_points, stops, name, saved, amplitudes, fines, s
 def run_tran(bench):
     held = bench.held_trim()
     _, loaded = serial_load(held.code, held.gain, vdd=bench.vdd)
-    window = (loaded + 300e-9, loaded + 308.2e-9)
+    window = (loaded + 290e-9 + TONE_LEAD, loaded + 290e-9 + TONE_LEAD + TONE_WINDOW)
     # 2 mV of EMF is -50 dBm available into 50 ohm. The reflection gain puts more current through
     # the gyrator for each incident volt, so -40 dBm would sit only about 4 dB below compression.
-    # The tone and the fine step start 10 ns ahead of the window.
+    # The tone and the fine step start TONE_LEAD ahead of the window, 290 ns after the codes load.
     start = window[0] - TONE_LEAD
     count = len(TRAN_VVAR)
     runs = tran_runs(bench, held, TRAN_VVAR, [window[1] + 1e-9] * count, "tran",
@@ -383,14 +360,14 @@ def run_ring(bench):
     for name, start_vdd, start_hv, ramp in ramp_cases():
         end = max(start_vdd, start_hv) + ramp + RAMP_WINDOW
         control += (f"alterparam start_vdd={start_vdd:g}\nalterparam start_hv={start_hv:g}\nalterparam ramp={ramp:g}\n"
-                    f"reset\nsave {' '.join(saved)}\ntran {ramp / 200:g} {end:g} 0 {max(ramp / 200, RAMP_MAX_STEP):g} uic\n"
+                    f"reset\nsave {' '.join(saved)}\ntran {ramp / 200:g} {end:g} 0 {RAMP_MAX_STEP:g} uic\n"
                     f"wrdata ring_{name}.dat {' '.join(saved)}\n")
     control += ("alterparam powered=1\nalterparam start_vdd=0\nalterparam start_hv=0\nalterparam ramp=1e-9\n"
                 f"alterparam kick_at={KICK_AT:g}\n")
     for place in KICK_PLACES:
         flags = "".join(f"alterparam kick{other}={int(other == place)}\n" for other in KICK_PLACES)
         control += (f"{flags}reset\noption method={KICK_METHOD}\nsave v(rfout) v(xdut.x)\n"
-                    f"tran {KICK_STEP:g} {KICK_AT + 30e-9:g} 0 {KICK_STEP:g}\nwrdata ring_kick_{place}.dat v(rfout) v(xdut.x)\n")
+                    f"tran {bench.kick_step:g} {KICK_AT + 30e-9:g} 0 {bench.kick_step:g}\nwrdata ring_kick_{place}.dat v(rfout) v(xdut.x)\n")
     params.update({f"kick{place}": 0 for place in KICK_PLACES})
     bench.deck("ring", "ring_testbench.cir", control, params)
 
@@ -445,7 +422,7 @@ def run_ai(bench):
         for place in KICK_PLACES:
             flags = " ".join(f"alterparam kick{other}={int(other == place)}\n" for other in KICK_PLACES)
             control += (f"alterparam gain={gain}\n{flags}reset\noption method={KICK_METHOD}\nsave v(xdut.x)\n"
-                        f"tran {KICK_STEP:g} {KICK_AT + 12e-9:g} 0 {KICK_STEP:g}\nwrdata ai_{gain}_{place}.dat v(xdut.x)\n")
+                        f"tran {bench.kick_step:g} {KICK_AT + 12e-9:g} 0 {bench.kick_step:g}\nwrdata ai_{gain}_{place}.dat v(xdut.x)\n")
     params = {"code": code, "gain": 0, "vvar": vvar, "kick_at": KICK_AT}
     params.update({f"kick{place}": 0 for place in KICK_PLACES})
     bench.deck("ai", "ai_testbench.cir", control, params)
@@ -481,7 +458,7 @@ def run_noise(bench):
     control = ("\n.control\noption sparse\nnoise v(rfout) vsource lin 2 2.44e9 2.45e9\n"
                "setplot noise1\nlet density = inoise_spectrum[0]\necho \"noisepoint $&density\"\n")
     text = bench.deck("noise", "noise_testbench.cir", control, {"code": held.code, "gain": held.gain, "vvar": 0.6},
-                      options=None)
+                      options=spice.OP_OPTIONS)
     rows = spice.records(text, "noisepoint", 1)
     if len(rows) != 1:
         raise SystemExit("bench: no input-referred noise density")
@@ -538,9 +515,14 @@ def main(argv=None):
     parser.add_argument("--p1db-step", type=float, default=P1DB_STEP, help="largest time step of the compression levels")
     parser.add_argument("--coarse", type=float, default=TRAN_MAX_STEP, help="largest time step outside the tone windows")
     parser.add_argument("--method", choices=("gear", "trap"), default=TRAN_METHOD)
+    parser.add_argument("--kick-step", type=float, default=KICK_STEP, help="time step of the kick transients")
+    parser.add_argument("--halved", action="store_true", help="halve the fine and the coarse step of the tone transients")
     args = parser.parse_args(argv)
     bench = Bench()
     bench.step, bench.coarse, bench.method, bench.p1db_step = args.step, args.coarse, args.method, args.p1db_step
+    bench.kick_step = args.kick_step
+    if args.halved:
+        bench.step, bench.coarse = bench.step / 2, bench.coarse / 2
     try:
         benches[args.bench](bench)
     except (spice.SpiceError, trim.TrimError, measure.MeasureError) as error:

@@ -231,3 +231,117 @@ Where findings 11 to 22 stand in the run of ``.ci/run`` on a clean clone at comm
 - 19: open (replica_bias); the gain cell follows the gain DAC alone.
 - 20: built. Admittance at x is met at every corner; at y it falls to -0.351 mS at ff_cold.
 - 22: done. The compression bench finds no compression up to +3 dBm; the noise figure is 31.1 dB.
+
+Review of the drawn core
+------------------------
+
+The drawn and extracted core of commit 772ee7e was read as netlists and run: the whole of CI on a
+clean clone, and decks of the review at tt, ss_hot, ff_cold and ss_cold of the inductor alone and of
+the load seen from port 2 with the port open (findings 23 to 29 and 35). The revised plan was then
+read once more, by hand calculation only (findings 30 to 34). No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 23
+     - Each OTA's transconductance lags by 19.1 degrees at 2.44 GHz at tt (21.2 at ss_hot), so the
+       inductor alone at the held code shows a reactance at 2.4 GHz 3.1 to 3.3 times the wL of its
+       0.3 GHz inductance, and the load's pole (port 2 open) sits at 3.16 GHz at tt at the held
+       code and 1.8 to 2.5 GHz at code 0. Every change of gm is multiplied in X and, squared, in R:
+       the slow corners lose their range, steps between codes reach 123 degrees and phase sigma
+       after trim is 29.4 degrees.
+     - fatal
+     - Open. An OTA with at most 10 degrees of excess phase at 2.44 GHz, an inductor flat to the band
+       (reactance within 1.3 times wL, own peak at or above 6.5 GHz) and a load pole at or above
+       3.8 GHz at the held code and 2.8 GHz at every code, every corner.
+     - ``ai_ota``, an inductor bench, ``sp`` and ``ai_load`` (load pole rows), ``trim``
+   * - 24
+     - S31 stays at -18.3 to -11.4 dB at tt with the gain code at its top. With passes of -5.95 dB
+       the window needs 7 to 11 dB of reflection gain, R near -0.4 Z0 held within about 3 ohm from
+       -40 to 85 C.
+     - fatal
+     - s31 out of reach with three recorded attempts, printed unmet. The gain code is to trim |S31|
+       to a gain reference from the typical circuit with R near +5 ohm, so R stays between 0 and
+       +20 ohm at every corner.
+     - ``sp`` (s31, printed), ``trim`` (gain error)
+   * - 25
+     - Every bench read the trim of its corner and seed from a record under build/trim that the
+       first bench wrote, so one wrong record would reach every row at once.
+     - serious
+     - Done. Every bench run trims its own circuit and sample; the record and its key are gone.
+     - each bench run's folder holds its own trim decks and logs
+   * - 26
+     - CI took 77 minutes on 8 cores against 30; each tone transient ran three V_VAR points at 3 ps,
+       about 10 minutes each, and the 30 mismatch samples swept every code.
+     - serious
+     - Done. See the status below.
+     - the length of ``.ci/run`` in the README
+   * - 27
+     - The model takes C(V_VAR) as the series capacitance that the whole load needs at the held
+       codes, so model_agreement tests the cascade with the circulator but not the split into L and
+       C that the model trim uses at every other code.
+     - serious
+     - Open. L and R from the inductor alone, C from the varactor network with x at AC ground.
+     - ``model`` (model_agreement)
+   * - 28
+     - S11 reaches -6.40 dB at ss_hot and -6.58 dB at ss_cold; the capacitors' bottom plates add
+       137 fF at port 1.
+     - serious
+     - Open. The extracted circulator's own S11 at or below -9 dB at every corner, plates turned
+       away from the port nodes.
+     - ``circulator_sp``, ``sp`` (s11)
+   * - 29
+     - The thin oxide sees 1.345 V at ss_cold with V_VAR 1.2 V during the ramps, because centre1
+       takes all of V_VAR and a step at x reaches it through the pair's gate capacitance.
+     - serious
+     - Open. No centre on the whole of V_VAR, and the network redone with the oxide in its budget.
+     - ``ring`` (oxide_voltage)
+   * - 30
+     - A pole of 4.8 GHz with DC blocks of ten times the network is out of reach: a series-symmetric
+       MOS pair carries 0.3 to 0.45 of the series capacitance as junction on a node that reaches x,
+       which alone holds the pole below about 4.4 GHz.
+     - fatal
+     - Open. Pole floors of 3.8 GHz at the held code and 2.8 GHz at every code, junctions at x at
+       most 0.35 of the series capacitance, blocks of four to five times the network with their
+       plates away from x, ratio near 2.5.
+     - ``sp``, ``ai_load``, an inductor bench
+   * - 31
+     - With Z22 = 40 - j13 ohm and R = 5 ohm, +/-17 ohm of reactance centred on X = 0 gives 80.2
+       degrees, not 93.
+     - serious
+     - Open. Typical X at V_VAR 0.6 V near +6 ohm, the worst swing of +/-19.5 ohm sized around it.
+     - ``sp`` (phase_range) at every corner
+   * - 32
+     - A worst step of 8 degrees with 0.5 code of DNL leaves 6 degrees against the 5 degree
+       residual, and the gain step moves the phase by 0.26 to 0.38 degree per ohm of R.
+     - serious
+     - The trim searches the phase code once more with the gain code held (done); the 6.7 degree
+       step budget waits for the load.
+     - ``sp`` (trim_coverage), ``trim`` (trim_step), trim tests of the last step
+   * - 33
+     - Pole floors of 4.8 and 3.7 GHz allow L(0)/L(held) of 1.68, less than a slow die held at code
+       28 needs.
+     - serious
+     - Open. Floors of 3.8 and 2.8 GHz, (3.8/2.8)^2 = 1.84, cover a die held at code 30.
+     - ``ai_load`` (least pole) at every corner
+   * - 34
+     - A model whose varactor bench holds x at AC ground misses the network's capacitance to VSS on
+       the x side, about 4 degrees of the 5 degree row.
+     - serious
+     - Open. The varactor bench prints the network's capacitance at x, and the model adds it across
+       the inductor.
+     - ``model`` (model_agreement)
+   * - 35
+     - trim_residual_deg and the phase that phase_sigma reads came from the phase step's table at
+       gain code 16, not from a run with both held codes: at tt the held codes gave 99.94 degrees
+       against the reference of 84.8, a residual of 15.1 where 0.41 was printed.
+     - serious
+     - Done. Both are read with both held codes after the whole trim, and the sp bench fails if its
+       own sweep at 0.6 V and 27 C differs from the trim's held-code phase by more than 0.05 degree.
+     - ``sp`` (trim_coverage), ``trim`` (phase_sigma), trim tests of the residual

@@ -84,5 +84,5 @@ def test_trim_deck_reads_its_own_conditions(setting, tmp_path):
     folder, netlist = setting
     header_path = tmp_path / "header.spice"
     header_path.write_text(header(5).replace(".temp 27", ".temp -40").replace("vdd=1.2", "vdd=1.08"))
-    deck = trim.NgspiceBackend(header_path, netlist, folder).deck([16])
+    deck = trim.NgspiceBackend(header_path, netlist, folder).deck()
     assert ".temp 27" in deck and ".param vdd=1.2" in deck

@@ -1,4 +1,4 @@
-import json
+import shutil
 
 import pytest
 
@@ -8,21 +8,30 @@ from trim import spice
 
 
 class Table:
-    """Phase against phase code, and |S31| in dB against gain code for each held phase code."""
+    """Phase against phase code, and |S31| in dB against gain code for each held phase code.
 
-    def __init__(self, phases, levels=None):
+    shift moves every phase by that many degrees for each gain code above the middle.
+    """
+
+    def __init__(self, phases, levels=None, shift=0.0):
         self.table = phases
         self.level_table = levels if levels is not None else {code: -3.0 + 0.25 * (code - 16) for code in range(32)}
+        self.shift = shift
         self.held = []
+        self.gains = []
         self.asked = []
 
-    def phases(self, codes):
-        self.asked += list(codes)
-        return {code: self.table[code] for code in codes if code in self.table}
+    def phases(self, codes, gain=16):
+        self.asked += [(code, gain) for code in codes]
+        return {code: trim.wrap_deg(self.table[code] + self.shift * (gain - 16)) for code in codes if code in self.table}
 
     def levels(self, code, codes):
         self.held.append(code)
+        self.gains += list(codes)
         return {gain: self.level_table[gain] for gain in codes if gain in self.level_table}
+
+    def first_step(self):
+        return [code for code, gain in self.asked if gain == 16]
 
 
 def linear(step=6.0, mid=-40.0):
@@ -97,12 +106,14 @@ def test_step_table():
 @pytest.mark.parametrize("step", [6.0, -6.0, 3.0, -9.5, 0.7])
 def test_search_picks_what_the_full_sweep_picks(step):
     for reference in [-40.0 + 1.3 * k for k in range(-140, 141, 7)]:
-        searched = Table(linear(step=step))
+        # the gain step lands on 20, so the last step reads at another gain code than the first
+        levels = {code: -3.0 + 0.25 * (code - 20) for code in range(32)}
+        searched = Table(linear(step=step), levels)
         result = trim.run_trim(searched, reference=reference)
-        full = trim.run_trim(Table(linear(step=step)), reference=reference, full_sweep=True)
+        full = trim.run_trim(Table(linear(step=step), levels), reference=reference, full_sweep=True)
         assert (result.code, result.gain) == (full.code, full.gain)
         assert result.residual_deg == pytest.approx(full.residual_deg)
-        assert len(searched.asked) <= len(trim.COARSE_CODES) + 2 * trim.FINE_REACH
+        assert len(searched.first_step()) <= len(trim.COARSE_CODES) + 4
 
 
 def test_search_across_the_wrap():
@@ -115,7 +126,66 @@ def test_search_reads_each_code_once():
     searched = Table(linear())
     trim.run_trim(searched, reference=-40.0 + 6.0 * 29.6 - 6.0 * 16)
     assert len(searched.asked) == len(set(searched.asked))
-    assert searched.asked[:len(trim.COARSE_CODES)] == list(trim.COARSE_CODES)
+    assert searched.asked[:len(trim.COARSE_CODES)] == [(code, 16) for code in trim.COARSE_CODES]
+
+
+def test_interval_across_the_target_is_halved():
+    # target 3.4 codes above the middle: coarse 20 is best and 16 lies across, so 18 and then 19
+    searched = Table(linear())
+    trim.run_trim(searched, reference=-40.0 + 6.0 * 3.4)
+    assert searched.first_step()[len(trim.COARSE_CODES):] == [18, 19]
+    falling = Table(linear(step=-6.0))
+    trim.run_trim(falling, reference=-40.0 - 6.0 * 3.4)
+    assert falling.first_step()[len(trim.COARSE_CODES):] == [18, 19]
+
+
+def test_gain_step_reads_every_eighth_code_then_halves():
+    levels = {code: -10.0 + 0.25 * code for code in range(32)}
+    backend = Table(linear(), levels)
+    result = trim.run_trim(backend, reference=-40.0)
+    # -3 dB lies at gain code 28: coarse 24 and 31 bracket it, and 27, 29 and 28 halve the interval
+    assert backend.gains == [0, 8, 16, 24, 31, 27, 29, 28]
+    assert result.gain == 28
+
+
+def test_gain_target_beyond_the_top_reads_one_more_code():
+    # the weakest die: |S31| stays below the target at every gain code
+    levels = {code: -20.0 + 0.25 * code for code in range(32)}
+    backend = Table(linear(), levels)
+    result = trim.run_trim(backend, reference=-40.0)
+    assert backend.gains == [0, 8, 16, 24, 31, 30]
+    assert result.gain == 31
+
+
+def test_last_step_follows_the_phase_moved_by_the_gain_code():
+    # the gain step lands on 28, which moves every phase by +12 * 2.5 = 30 degrees, five codes down
+    levels = {code: -10.0 + 0.25 * code for code in range(32)}
+    backend = Table(linear(), levels, shift=2.5)
+    result = trim.run_trim(backend, reference=-40.0 + 6.0 * 4.0)
+    assert set(backend.held) == {20}
+    assert result.gain == 28
+    assert result.code == 15
+    assert result.residual_deg == pytest.approx(0.0, abs=1e-9)
+    assert result.phase_deg == pytest.approx(-16.0)
+    assert [gain for _, gain in backend.asked[-4:]] == [28] * 4
+    with_sign_swapped = trim.run_trim(Table(linear(), levels, shift=-2.5), reference=-40.0 + 6.0 * 4.0)
+    assert with_sign_swapped.code == 25
+
+
+def test_residual_is_read_with_both_held_codes():
+    # The first step's table at gain code 16 puts code 20 on the reference; with the gain code held
+    # at 28 the phase of code 20 sits 30 degrees off, and the nearest codes, 17 and 18, sit 6 off.
+    levels = {code: -10.0 + 0.25 * code for code in range(32)}
+    backend = Table(linear(step=12.0), levels, shift=2.5)
+    result = trim.run_trim(backend, reference=-40.0 + 12.0 * 4.0)
+    assert trim.distance_deg(result.phases[20], -40.0 + 12.0 * 4.0) == pytest.approx(0.0)
+    assert result.gain == 28
+    assert result.code == 17
+    assert result.residual_deg == pytest.approx(6.0)
+    assert result.residual_deg == pytest.approx(trim.distance_deg(result.held_phases[result.code], -40.0 + 48.0))
+    # the first step's table at gain code 16 holds a code on the reference, which is not what is printed
+    assert min(trim.distance_deg(phase, -40.0 + 48.0) for phase in result.phases.values()) == pytest.approx(0.0)
+    assert result.residual_deg != pytest.approx(0.0)
 
 
 def test_records_parse_and_reject_garbage():
@@ -128,19 +198,61 @@ def test_records_parse_and_reject_garbage():
         spice.records(garbled, "trimpoint", 3)
 
 
+class Reply:
+    """Stands in for the ngspice session and answers every batch with the same text."""
+
+    text = ""
+
+    def __init__(self, *args):
+        pass
+
+    def ask(self, commands):
+        return self.text
+
+
 def test_backend_rejects_a_code_reported_twice(monkeypatch, tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".temp 85\n.param vdd=1.08\n.param vddhv=2.97\n")
     backend = trim.NgspiceBackend(header, tmp_path / "cells.spice", tmp_path)
-    monkeypatch.setattr(spice, "run", lambda *args: "trimpoint 1 2 3\ntrimpoint 1 2 3\n")
+    monkeypatch.setattr(spice, "Session", type("Twice", (Reply,), {"text": "trimpoint 1 16 2 3\ntrimpoint 1 16 2 3\n"}))
     with pytest.raises(trim.TrimError, match="twice"):
         backend.phases([1])
+
+
+def test_backend_reads_a_pair_of_codes_once(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 85\n.param vdd=1.08\n.param vddhv=2.97\n")
+    backend = trim.NgspiceBackend(header, tmp_path / "cells.spice", tmp_path)
+    asked = []
+
+    class Counting(Reply):
+        def ask(self, commands):
+            points = [line.split('"')[1].split()[1:3] for line in commands if line.startswith("echo")]
+            asked.extend(tuple(int(value) for value in point) for point in points)
+            return "".join(f"trimpoint {code} {gain} {code + 0.5} {-gain}\n" for code, gain in
+                           [tuple(int(value) for value in point) for point in points])
+
+    monkeypatch.setattr(spice, "Session", Counting)
+    assert backend.phases([3, 4], gain=16) == {3: 3.5, 4: 4.5}
+    assert backend.levels(4, [16, 31]) == {16: -16.0, 31: -31.0}
+    assert asked == [(3, 16), (4, 16), (4, 31)]
+
+
+def test_backend_reports_a_code_left_out(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 85\n.param vdd=1.08\n.param vddhv=2.97\n")
+    backend = trim.NgspiceBackend(header, tmp_path / "cells.spice", tmp_path)
+    monkeypatch.setattr(spice, "Session", type("Short", (Reply,), {"text": "trimpoint 1 16 2 3\n"}))
+    assert backend.phases([1, 2]) == {1: 2.0}
+    again = trim.NgspiceBackend(header, tmp_path / "cells.spice", tmp_path)
+    with pytest.raises(trim.TrimError, match="no phase for codes \\[2\\]"):
+        trim.ask(again.phases, [1, 2], {}, "phase")
 
 
 def test_trim_conditions_replace_only_temperature_and_supplies(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".lib models mos_ss_mismatch\n.option seed=7\n.temp 85\n.param vdd=1.08\n.param vddhv=2.97\n")
-    deck = trim.NgspiceBackend(header, tmp_path / "cells.spice", tmp_path).deck([0, 1])
+    deck = trim.NgspiceBackend(header, tmp_path / "cells.spice", tmp_path).deck()
     assert ".temp 27" in deck and ".param vdd=1.2" in deck and ".param vddhv=3.3" in deck
     assert ".option seed=7" in deck and "mos_ss_mismatch" in deck
     assert ".temp 85" not in deck
@@ -240,42 +352,28 @@ def test_garbled_gain_log_fails():
     assert spice.records(good, "trimpoint", 3)[1] == (1.0, -146.9, -3.42)
 
 
-def test_gain_deck_holds_the_phase_code(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(".temp 85\n.param vdd=1.08\n.param vddhv=2.97\n")
-    deck = trim.NgspiceBackend(header, tmp_path / "cells.spice", tmp_path).deck([0, 1], swept="gain", held=23)
-    assert ".param code=23" in deck and ".param gain=16" in deck
-    assert "alter vgbit0 dc=1.2" in deck and "alter vbit0" not in deck
+def test_each_point_sets_both_codes():
+    # one process serves every step, so a point must not lean on the codes of the point before
+    lines = trim.NgspiceBackend.point(23, 4)
+    assert [line for line in lines if line.startswith("alter vbit")] == [
+        "alter vbit0 dc=1.2", "alter vbit1 dc=1.2", "alter vbit2 dc=1.2", "alter vbit3 dc=0", "alter vbit4 dc=1.2"]
+    assert [line for line in lines if line.startswith("alter vgbit")] == [
+        "alter vgbit0 dc=0", "alter vgbit1 dc=0", "alter vgbit2 dc=1.2", "alter vgbit3 dc=0", "alter vgbit4 dc=0"]
+    assert 'echo "trimpoint 23 4 $&phase $&level"' in lines
 
 
-def key_inputs(tmp_path, header_text, cells_text):
-    header = tmp_path / "header.spice"
-    header.write_text(header_text)
-    cells = tmp_path / "cells.spice"
-    cells.write_text(cells_text)
-    return trim.NgspiceBackend(header, cells, tmp_path)
-
-
-def test_trim_key_ignores_names_and_the_benches_own_vvar(tmp_path):
-    base = ".lib models mos_tt\n.option seed=1\n.temp 27\n.param vdd=1.2\n.param vddhv=3.3\n"
-    first = key_inputs(tmp_path, "* tt vvar=0\n" + base + ".param vvar=0\n", "* The cells of bench ring\nxm1 a b c d nmos\n")
-    key = comshift_bench.trim_key(first, False)
-    second = key_inputs(tmp_path, "* tt\n" + base.replace(".temp 27", ".temp 85"), "* The cells of bench sp\nxm1 a b c d nmos\n")
-    assert comshift_bench.trim_key(second, False) == key
-    assert comshift_bench.trim_key(second, True) != key
-
-
-@pytest.mark.parametrize("change", ["mos_ss", "seed=2", "w=2u"])
-def test_trim_key_follows_models_seed_and_cells(tmp_path, change):
-    base = ".lib models mos_tt\n.option seed=1\n.temp 27\n.param vdd=1.2\n.param vddhv=3.3\n"
-    cells = "xm1 a b c d nmos w=1u\n"
-    key = comshift_bench.trim_key(key_inputs(tmp_path, base, cells), False)
-    moved = key_inputs(tmp_path, base.replace("mos_tt", change) if change == "mos_ss" else base.replace("seed=1", change),
-                       cells.replace("w=1u", change) if change == "w=2u" else cells)
-    assert comshift_bench.trim_key(moved, False) != key
-
-
-def test_trim_record_round_trip():
-    result = trim.run_trim(Table(linear()), reference=-40.0 + 6.0 * 4.4)
-    again = trim.TrimResult.from_record(json.loads(json.dumps(result.record())))
-    assert again == result
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_session_answers_each_batch_and_fails_on_an_error(tmp_path, monkeypatch):
+    init = tmp_path / "init"
+    init.mkdir()
+    (init / ".spiceinit").write_text("set ng_nomodcheck\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
+    deck = "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.end\n"
+    with spice.Session(deck, tmp_path, "divider") as session:
+        first = session.ask(["op", 'echo "node $&v(b)"'])
+        assert spice.records(first, "node", 1) == [(0.75,)]
+        second = session.ask(["alter v1 dc=2", "op", 'echo "node $&v(b)"'])
+        assert spice.records(second, "node", 1) == [(1.5,)]
+        with pytest.raises(spice.SpiceError, match="no such command"):
+            session.ask(["frobnicate"])
+    assert "node 1.5" in (tmp_path / "divider.log").read_text()

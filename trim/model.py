@@ -91,7 +91,7 @@ def run_points(parameters, points, folder=None):
 
 
 class ModelBackend:
-    """Trim on the model: phase at V_VAR 0.6 V with the gain code at its middle, then |S31| over gain codes."""
+    """Trim on the model: phase at V_VAR 0.6 V over phase codes at a held gain code, and |S31| over gain codes."""
 
     def __init__(self, parameters=None, folder=None):
         # default: the file named by COMSHIFT_MODEL_PARAMETERS, else the committed typical corner
@@ -105,11 +105,11 @@ class ModelBackend:
         self.runs += 1
         return run_points(self.parameters, points, self.folder)
 
-    def phases(self, codes):
+    def phases(self, codes, gain=16):
         # imported here because production_trim imports this backend
         from trim import production_trim as trim
         codes = list(codes)
-        rows = self.sweep([(trim.TRIM_VVAR, code, trim.MID_CODE) for code in codes])
+        rows = self.sweep([(trim.TRIM_VVAR, code, gain) for code in codes])
         return {code: phase for code, (phase, _) in zip(codes, rows)}
 
     def levels(self, code, codes):
@@ -117,3 +117,10 @@ class ModelBackend:
         codes = list(codes)
         rows = self.sweep([(trim.TRIM_VVAR, code, gain) for gain in codes])
         return {gain: level for gain, (_, level) in zip(codes, rows)}
+
+    # each sweep is its own Icarus run, so there is nothing to close
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        return False

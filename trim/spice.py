@@ -9,9 +9,14 @@ ROOT = Path(__file__).resolve().parent.parent
 PARENTS = [ROOT / "circuits" / "active_inductor.spice", ROOT / "circuits" / "comshift.spice"]
 DONE = "comshift deck done"
 
+# Every operating point of the macro starts on a singular matrix at a PSP noise node and falls to
+# dynamic gmin stepping. A gmin factor of 1.5 in place of 10 took 245 to 490 Newton iterations
+# instead of 577 to 809 at phase codes 0, 4, 8, 24 and 31 (tt, extracted core); 1.2, 1.3, 1.7, 2
+# and 3 took more than 1.5.
+OP_OPTIONS = ".option gminfactor=1.5"
 # KLU solves these decks about 30% faster than the default sparse solver, with the same result.
 # It breaks .noise, so the noise deck goes without it.
-FAST_OPTIONS = ".option klu"
+FAST_OPTIONS = ".option klu gminfactor=1.5"
 
 _ERROR = re.compile(r"^\s*(error\b|fatal\b)|error:|simulation\(s\) aborted|timestep too small|"
                     r"no such command|unable to open|undefined parameter|too (few|many) parameters|"
@@ -72,6 +77,83 @@ def run(deck_text, folder, name):
         detail = "; ".join(bad[:5]) or f"exit code {result.returncode}, end marker {'found' if DONE in text else 'missing'}"
         raise SpiceError(f"{deck}: {detail}")
     return text
+
+
+class Session:
+    """One ngspice process in pipe mode: the circuit is read once, then asked one batch of commands at
+    a time. Its whole output goes to the log; an error line, a crash or a lost end marker fails."""
+
+    def __init__(self, deck_text, folder, name):
+        if "SPICE_USERINIT_DIR" not in os.environ:
+            raise SpiceError("SPICE_USERINIT_DIR is not set, so ngspice would run without the kit's OSDI models")
+        folder = Path(folder)
+        self.deck = folder / f"{name}.sp"
+        self.deck.write_text(deck_text)
+        self.log = open(folder / f"{name}.log", "w")
+        self.count = 0
+        self.process = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        # the first marker comes once the circuit is read
+        try:
+            self.ask([])
+        except SpiceError:
+            self.process.kill()
+            self.process.wait()
+            self.log.close()
+            raise
+
+    def ask(self, commands):
+        """Run the commands; returns their output."""
+        self.count += 1
+        mark = f"{DONE} {self.count}"
+        try:
+            self.process.stdin.write("\n".join(list(commands) + [f'echo "{mark}"']) + "\n")
+            self.process.stdin.flush()
+        except OSError as error:
+            raise SpiceError(f"{self.deck}: ngspice stopped ({error})") from None
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            lines.append(line)
+        else:
+            self.log.flush()
+            raise SpiceError(f"{self.deck}: ngspice ended before the end marker, exit code {self.process.wait()}")
+        self.log.flush()
+        text = "".join(lines)
+        bad = [line.strip() for line in lines if _ERROR.search(line)]
+        if bad:
+            raise SpiceError(f"{self.deck}: {'; '.join(bad[:5])}")
+        return text
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except OSError:
+                pass
+            rest = self.process.stdout.read()
+            self.log.write(rest)
+            code = self.process.wait()
+        else:
+            code = self.process.returncode
+        self.log.close()
+        if code != 0:
+            raise SpiceError(f"{self.deck}: exit code {code}")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        if kind is None:
+            self.close()
+        else:
+            self.process.kill()
+            self.process.wait()
+            self.log.close()
+        return False
 
 
 def records(text, tag, fields):
