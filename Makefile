@@ -18,7 +18,7 @@ $(BUILD)/rtl/trim_ctrl: rtl/trim_ctrl.sv
 sp: layout
 	$(SIGNOFF) sim signoff/comshift.toml sp --corner tt
 
-# compression point of the stretch row p1db at typical, outside CI (about 15 minutes on 4 cores)
+# compression point of the stretch row p1db at typical, outside CI (25 minutes, three transients side by side)
 p1db: rtl layout
 	$(SIGNOFF) sim signoff/p1db.toml p1db --corner tt
 

@@ -22,8 +22,8 @@ VVAR_POINTS = [round(0.1 * step, 1) for step in range(13)]
 SCLK_PERIOD = 20e-9
 EDGE = 100e-12
 # Trapezoidal at 4 ps: Gear at 12 ps put the phase near resonance 14 degrees off the S-parameter
-# sweep, and 6 ps moved it by 0.6 degree against 3 ps; halving 4 ps must move it by less than half a
-# degree (tran_halved).
+# sweep, 6 ps moved it by 0.6 degree against 3 ps, and halving 4 ps (tran_halved) moved it by 0.26
+# degree at most (tt, extracted core).
 TRAN_STEP = 4e-12
 TRAN_METHOD = "trap"
 TRAN_VVAR = [0.0, 1.2]

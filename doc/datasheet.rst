@@ -276,8 +276,12 @@ Every row is measured with the codes that the trim held on the same sample.
      - noise
 
 Every figure in the table is from the run of ``.ci/run`` on a clean clone at commit 1ea5a9a on
-2026-12-23, with ../shared beside it. The compression bench steps the tone from -50 to +3 dBm and
-finds no compression inside that sweep, so the stretch row has no figure. The project's own rows
+2026-12-23, with ../shared beside it. In that run the trim residual and the phase sigma were read
+from the phase step's table with the gain code at 16, not with both held codes. Read with both held
+codes after the whole trim, run B of the README (commit 52adc11) gives a residual of 6.08 degrees at
+tt, 0.69 at ff_cold and 22.0 at ss_hot and ss_cold, and a phase sigma of 28.2 degrees over 30
+samples. The compression bench steps the tone from -50 to +3 dBm and finds no compression inside
+that sweep, so the stretch row has no figure. The project's own rows
 (closed-loop admittance, oxide voltage, phase law, trim step) are in the README with the same run,
 and every unmet row is listed with its reason in ``signoff/pending``.
 

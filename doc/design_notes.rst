@@ -282,7 +282,9 @@ left as it is.
 RFIN to RFOUT rose from -20.9 dB at -50 dBm to -14.8 dB at +3 dBm, so the compression bench found no
 1 dB compression inside its sweep and printed no figure (``p1db`` at tt, levels read back from its
 three runs). Large signals move the bias of the detuned load towards resonance. The stretch row
-stays unmeasured until the load is re-centred.
+stays unmeasured until the load is re-centred. With both codes held after the whole trim (phase code
+19 in place of 20 at tt), ``make p1db`` gives a small-signal gain of -12.98 dB and a compression
+point of -21.8 dBm, against the stretch row's -10 dBm (run P of the README, 2026-12-24).
 
 **Halving the fine step.** With steps of at most 3 ps in the tone window and 100 ps elsewhere the
 phases at tt were -53.72, -21.53 and -14.56 degrees at V_VAR 0, 0.6 and 1.2 V; halving both gave
@@ -299,6 +301,82 @@ now sit every 1.8 fine steps, printed to twelve digits.
 
 **One-point sweeps.** ngspice gives one frequency for ``sp lin 2`` over a 1 MHz span, and indexing
 the result fails. The trim deck sweeps three points around 2.44 GHz and takes the middle one.
+
+**The benches shared one trim.** The first bench of a corner and seed wrote its trim to a record
+under build/trim, keyed by a hash of its inputs, and every later bench read it ("trim: read from
+build/trim/...json" in the tran bench's log), so one wrong record would have reached every row at
+once. The record and its key are gone. Every bench run now trims its own circuit and mismatch
+sample, in one ngspice process in pipe mode that reads the circuit once and sets both codes with
+alter at each point; a pair of codes read once in that trim is not simulated again. Nothing under
+build/ carries a result from one run to another.
+
+**The printed residual came from the phase step's table.** trim_residual_deg and the phase that
+phase_sigma reads were taken from the phase step, with the gain code at 16. The gain step then
+moved the trimmed phase: at tt it runs to gain code 31, which takes phase code 20 from 85.21 to
+99.94 degrees against the reference of 84.8, while 0.41 was printed. The trim now searches the
+phase code once more with the gain code held, and both figures are read with the two held codes.
+At tt the last step moves to phase code 19 at 78.72 degrees, a residual of 6.08 degrees, which
+misses the 5 degree row (``signoff sim signoff/comshift.toml sp --corner tt``, 2026-12-24, on the
+commit that brought this note). The sp bench fails if its own sweep at V_VAR 0.6 V, 27 C and
+nominal supplies differs from the trim's held-code phase by more than 0.05 degree; in that run both
+read 78.72. The note "the gain code no longer moves the phase" under Layout gave the residual from
+the first step's table, and the table of the six-tenths loss there does too.
+
+**Every operating point falls to gmin stepping.** Each point of a trim costs one operating point,
+2 to 4 s at tt, and the 3-frequency S-parameter sweep adds almost nothing: the first Newton
+iteration meets a singular matrix at a PSP noise node, and dynamic gmin stepping follows. Neither
+a node set from another code's solution (all nodes, or the bias nodes alone) nor rshunt nor
+gshunt made the direct iteration converge, and in one ngspice process every analysis starts its
+operating point afresh. The gmin factor is the one setting that helped: 1.5 in place of 10 took
+245 to 490 Newton iterations instead of 577 to 809 at phase codes 0, 4, 8, 24 and 31 (tt, single
+``op`` decks), with the same phases; 1.2, 1.3, 1.7, 2, 3, 4 and 5 took more, and spice3 gmin
+stepping with factors of 1.5 to 3 failed to source stepping. Every command bench deck now runs with
+``gminfactor=1.5``.
+
+**CI ran for 77 minutes.** With every bench trimming itself the work grew, so each long run was cut
+without touching the circuit, and each cut was checked against the finer setting:
+
+- The trim's last step and the gain step search instead of sweeping: every fourth phase code and
+  every eighth gain code, then the interval to a coarse neighbour across the target is halved, or,
+  where none lies across, the codes beside the best are read until the best has both neighbours.
+  A trim at tt reads 19 points (25 before the halving, 64 as a full sweep of both codes). Only the
+  trim bench sweeps every phase code, for its steps.
+- The tone transients run at V_VAR 0 and 1.2 V only, trapezoidal at 4 ps, side by side. At tt 6 ps
+  gave 177.9 and 30.24 degrees against 178.5 and 30.41 at 3 ps, a move of 0.6 degree; 4 ps gave
+  178.35 and 30.39, and halving it (``tran_halved``: 2 ps in the tone window, 50 ps outside) gave
+  178.61 and 30.47, a move of 0.26 degree at most (``tran`` and ``tran_halved`` at tt, 2026-12-24,
+  read with the window below).
+- The tone window holds 10 periods, 8 ns after the tone starts, instead of 20 periods 10 ns after.
+  In the 4 ps run at tt the phase in a 10-period window was 170.8, 175.2, 177.4, 178.4 and 178.35
+  degrees at 2, 3, 4, 6 and 8 ns after the tone's start, against 178.30 in the 20-period window at
+  10 ns, so the tone settles in about 6 ns. The fine-step part of each run is 13 ns instead of 19.
+- The kicks run trapezoidal at 10 ps, 10 points in a period of a 10 GHz mode. The trapezoidal rule
+  maps the left half plane onto the unit disc at any step, so a growing mode still grows and a
+  decaying one decays. At ff_cold with phase and gain codes 31 and V_VAR 0, the ring-down after a
+  kick at x was 0.0371 at 10 ps and 0.0362 at 5 ps (single kick decks from the ai bench's deck).
+- The supply ramps run with steps of at most 10 ns after both ramps, where the fast ramp had 2 ns.
+  At tt with V_VAR 0.6 V the start-up times moved from 327.7 and 428.2 ns to 328.2 and 433.3 ns, the
+  largest oxide voltage stayed at 0.6957 V and the ringing at 0.00064 mV (``ring`` at tt, before
+  and after, 2026-12-24); the fast ramp's runs took about 21 s instead of 45 to 57 s.
+- The compression bench, a stretch row at typical, runs by ``make p1db`` from signoff/p1db.toml,
+  outside CI; its row stays printed by the macro's signoff run with no bench behind it.
+
+These cuts are the first recorded attempt at a 30-minute CI. Measured one bench at a time at tt
+(``signoff sim``, 2026-12-24), the sp bench went from 346 to 175 s, the tran bench from 604 s at
+3 ps to 474 s at 4 ps, and a ring run from 722 to 434 s. Measured whole, in the signoff run of the
+macro at commit 52adc11 (run B of the README), they left 40.5 minutes on 8 cores: 38 for the spec
+rows and 2.5 for the planted faults. The runs of run B add up to 281 minutes of wall time, with the
+30 trim samples at 98.5, the 12 ring runs at 84.3, the 4 tone transients at 34.3 (two ngspice
+processes each), the 16 ai runs at 28.1, ai_load at 15.5 and sp at 13.5, and the machine stayed
+loaded with eight or more processes throughout. The floor is the operating point. A trim at tt
+reads 19 points and a trim bench sample 40, each 3.3 s alone and about 4 s with the machine full, so
+the 56 trims of a run and the trim bench's sweeps hold about 110 core-minutes before any
+measurement, and the gmin factor above is the only solver setting tried that shortened an operating
+point. CI stays above 30 minutes, and the item stays open in signoff/pending (ci_length).
+
+**make sp stopped on a fresh clone.** The sp bench simulates the drawn cells from build/gds, and
+``make sp`` built only the trim register, so a new clone stopped with "there is no file
+build/gds/circulator.gds". The sp and signoff targets now draw the layout first.
 
 Layout
 ------

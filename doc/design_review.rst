@@ -213,24 +213,27 @@ Kicks into x, port 2 and RFIN in the ai and ring benches back them up in time.
      - The function transients drive at -50 dBm. Both stretch rows stay printed as unmet.
      - ``tran``, ``p1db``, ``noise``
 
-Where findings 11 to 22 stand in the run of ``.ci/run`` on a clean clone at commit 1ea5a9a
-(2026-12-23, extracted core, figures as the README gives them):
+Where findings 11 to 22 stand in run B of the README, ``signoff run signoff/comshift.toml`` at commit
+52adc11 (2026-12-24, extracted core, every bench trimming itself, trim rows read with both held
+codes):
 
-- 11 and 18: open. The gain code runs to 31 at every corner and S31 is -18.3 to -11.4 dB at tt.
-- 12 and 21: open at the slow corners. The range is 165.4 degrees at tt and 203.9 at ff_cold, but
-  3.9 at ss_hot and 12.5 at ss_cold, where the die trims to phase code 31 and R at 0.6 V climbs to
+- 11 and 18: open. The gain code runs to 31 at every corner and S31 is -18.18 to -11.26 dB at tt.
+- 12 and 21: open at the slow corners. The range is 150.9 degrees at tt and 193.9 at ff_cold, but
+  3.94 at ss_hot and 12.5 at ss_cold, where the die trims to phase code 31 and R at 0.6 V climbs to
   +125 to +146 ohm.
 - 13: the reference copies the input device; the gm drift over temperature was not printed on the
   extracted OTA (open item tail_tracking).
-- 14: open. Steps reach 122.8 degrees over 30 samples at tt; the residual is 0.41 degree at tt and
-  0.42 at ff_cold, 26.3 at the slow corners.
-- 15: fixed; the halving run is in the design notes.
-- 16: printed. Node x resonates at 3.19 GHz at tt and 2.77 to 3.12 GHz at the other corners; the
+- 14: open. Steps reach 122.8 degrees over 30 samples at tt; with both codes held the residual is
+  6.08 degrees at tt, 0.69 at ff_cold and 22.0 at the slow corners.
+- 15: fixed; the tone transients now run at 4 ps, and halving that step moved the phases by 0.26
+  degree at most (design notes, Benches).
+- 16: printed. Node x resonates at 3.14 GHz at tt and 2.77 to 3.08 GHz at the other corners; the
   least Re(Y) at x is +0.211 mS (ff_cold).
-- 17: open. The largest slope over the mean slope is 3.41 at tt.
+- 17: open. The largest slope over the mean slope is 3.75 at tt.
 - 19: open (replica_bias); the gain cell follows the gain DAC alone.
 - 20: built. Admittance at x is met at every corner; at y it falls to -0.351 mS at ff_cold.
-- 22: done. The compression bench finds no compression up to +3 dBm; the noise figure is 31.1 dB.
+- 22: the noise figure is 29.9 dB; the compression bench runs by ``make p1db`` and gives -21.8 dBm
+  at tt (run P of the README).
 
 Review of the drawn core
 ------------------------
@@ -280,7 +283,9 @@ read once more, by hand calculation only (findings 30 to 34). No limit was eased
      - CI took 77 minutes on 8 cores against 30; each tone transient ran three V_VAR points at 3 ps,
        about 10 minutes each, and the 30 mismatch samples swept every code.
      - serious
-     - Done. See the status below.
+     - Partly done: the tone transients run at V_VAR 0 and 1.2 V, the trim searches outside the trim
+       bench, the compression bench runs by ``make p1db``, and no bench run takes over 15 minutes;
+       CI still takes over 30 minutes (open item ci_length).
      - the length of ``.ci/run`` in the README
    * - 27
      - The model takes C(V_VAR) as the series capacitance that the whole load needs at the held
@@ -345,3 +350,18 @@ read once more, by hand calculation only (findings 30 to 34). No limit was eased
      - Done. Both are read with both held codes after the whole trim, and the sp bench fails if its
        own sweep at 0.6 V and 27 C differs from the trim's held-code phase by more than 0.05 degree.
      - ``sp`` (trim_coverage), ``trim`` (phase_sigma), trim tests of the residual
+
+Where findings 23 to 35 stand in run B of the README:
+
+- 25: done. Each bench run's folder holds its own trim deck and log (``trim.sp``, ``trim.log``), and
+  nothing under build/ is read by another run.
+- 26: partly done. The tone transients run at V_VAR 0 and 1.2 V, the trim searches outside the trim
+  bench, and no bench run took over 15 minutes (the longest, a ring run, 9.3 minutes in run B), but
+  the macro's signoff run took 40.5 minutes in run B, and CI stays above 30 minutes (open item
+  ci_length).
+- 32 and 35: done in the trim. With both codes held, trim_coverage reads 6.08 degrees at tt, 0.69 at
+  ff_cold and 22.0 at ss_hot and ss_cold, and phase_sigma 28.2 degrees over 30 samples; the sp bench's
+  own phase at V_VAR 0.6 V at tt, 78.72 degrees, equals the trim's held-code phase. The 6.7 degree
+  step budget waits for the load.
+- 23, 24, 27 to 31, 33 and 34: open; they are the load's redesign and the model's split.
+

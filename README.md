@@ -31,23 +31,28 @@ needs and does not contain. Only the last line `SIGNOFF PASS` of `signoff run` c
 off; `SIGNOFF OPEN` means every failure is on the list in `signoff/pending`.
 
 ```
-make layout  # draw the core's leaf cells into build/gds (needs $PYTHON_EXE with the klayout module)
-make sp      # typical S-parameter sweep: trim, then phase and S31 against V_VAR
+make sp      # draw the core, then the typical S-parameter sweep: trim, then phase and S31 against V_VAR
 make test    # the tests that CI runs
+make layout  # draw the core's leaf cells into build/gds (needs $PYTHON_EXE with the klayout module)
+make p1db    # the compression bench of the stretch row p1db at typical, which CI does not run (25 min)
 make flow    # stock OpenROAD flow on the trim register, in build/flow
 make plots RUN=FOLDER SOURCE='signoff run at COMMIT'  # datasheet curves (needs matplotlib)
 ```
 
 `.ci/run` installs what it uses, builds the trim register for ngspice, draws the core, runs
-`make test`, then `signoff run` on each configuration in `signoff/` (comshift.toml for the macro,
-core.toml for DRC, LVS and one row on the drawn cells alone), and prints `signoff/pending`.
+`make test`, then `signoff run` on signoff/comshift.toml (the macro) and signoff/core.toml (DRC,
+LVS and one row on the drawn cells alone), and prints `signoff/pending`. signoff/p1db.toml adds the
+compression bench to the macro's configuration for `make p1db`, which CI does not run.
 
-Every command bench trims its own circuit first. The runs of one process corner and seed share
-that trim through `build/trim/`, keyed by a hash of the conditions, models, seed, cells and trim
-code. Deleting the folder forces a new trim. The signoff run of the macro is the long part of
-CI. In run A (below) `.ci/run` took 77 minutes on 8 cores, and the spec group of the macro's
-signoff run reported 4277 s of it, most of that the 30 trimmed mismatch samples, the supply ramps
-and kicks, the tone transients and the compression bench, which runs last.
+Every command bench run trims its own circuit and mismatch sample first, at 27 C and nominal
+supplies, then holds both codes at its corner's supply and temperature. The trim keeps the phase
+code, then the gain code, then searches the phase code once more with the gain code held, all in
+one ngspice process, and the residual and the trimmed phase are read with both held codes. No bench
+reads a file that another bench or run wrote. The macro's signoff run is the long part of CI: in
+run B (below) it took 40.5 minutes on 8 cores, against the 30 minutes asked of the whole of CI. Every point of a
+trim costs one operating point of 2 to 4 s, and the 30 mismatch samples of the trim bench with their
+full phase sweeps, the 12 ring runs and the tone transients take most of it; the item stays open in
+`signoff/pending` (ci_length), and no bench run took over 15 minutes.
 
 The trim register takes ten bits on SDI, MSB first, the phase code and then the gain code, and
 copies both into their latches on a rising SCLK edge while SUPD is high. RST_N sets both codes to 16.
@@ -60,55 +65,60 @@ signoff/core.toml`, SIGNOFF PASS), and their capacitance-only extractions replac
 in every bench of `signoff/comshift.toml`. The varactor pairs are pMOS devices whose source, drain
 and well sit on each pair's centre, which keeps their junctions off node x, and the top level hangs
 an estimate of each well's junction on the centres, because neither the kit's pMOS model nor the
-extraction carries it. On this core the load tunes and trims at tt and ff_cold, while the slow
-corners are far off: the ss die trims to the end of the phase DAC at 27 C, and at 1.08 V its loss
-climbs past +120 ohm. S31 stays below its window at tt and at the slow corners, because the gain
+extraction carries it. On this core the load tunes at tt and ff_cold, and with both codes held it
+trims within 5 degrees at ff_cold only (6.1 degrees at tt), while the slow corners are far off: the
+ss die trims to the end of the phase DAC at 27 C, and at 1.08 V its loss climbs past +120 ohm. S31 stays below its window at tt and at the slow corners, because the gain
 cell that is stable at ff_cold with its code at the top cannot bring R below zero at tt. Every
 unmet row stands in `signoff/pending` with its figure.
 
-Run A is the run of `.ci/run` on a clean clone at commit 1ea5a9a on 2026-12-23, with ../shared
-beside it and an empty HOME; every figure below is from its `signoff run` of the two
-configurations unless the Run column names another.
+Run B is `signoff run` of signoff/comshift.toml and of signoff/core.toml at commit 52adc11 on
+2026-12-24, in a checkout with ../shared beside it. Run P is `make p1db` at the same commit. Every figure below is from run B
+unless the Run column names another.
 
 | Figure | Typical | Worst corner | Limit | Status | Run |
 |---|---|---|---|---|---|
-| Phase tuning range at 2.44 GHz, V_VAR 0 to 1.2 V (E) | 165.4 deg | 3.9 deg (ss_hot) | at least 90 deg | unmet at ss_hot, ss_cold | A, sp |
-| S31 over the tuning range (E) | -18.3 to -11.4 dB | -18.3 dB (tt) | -5 to -1 dB | unmet | A, sp |
-| Largest S11, 2.40 to 2.48 GHz (E) | -7.53 dB | -6.40 dB (ss_hot) | at most -7 dB | unmet at ss_hot, ss_cold | A, sp |
-| Least Rollett K, 1 to 5 GHz (E) | 3.83 | 2.30 (ff_cold) | above 1 | met | A, sp |
-| Largest \|delta\|, 1 to 5 GHz (E) | 0.425 | 0.456 (ss_hot) | below 1 | met | A, sp |
-| Trim residual at 27 C (E) | 0.41 deg | 26.3 deg (ss_hot, ss_cold) | at most 5 deg | unmet at ss_hot, ss_cold | A, sp |
-| Largest phase slope over the mean slope (E) | 3.41 | 3.41 (ss_cold) | project row, 2 at tt | unmet | A, sp |
-| Phase sigma after trim, 30 samples (E) | 29.4 deg | | at most 3 deg | unmet | A, trim |
-| Phase sigma before trim, 30 samples (E) | 103.6 deg | | printed only | | A, trim |
-| Phase sigma at V_VAR 0 and 1.2 V with the held code, 30 samples (E) | 83.5, 16.7 deg | | printed only | | A, trim |
-| Largest step between codes, 30 samples (E) | 122.8 deg | | project row, 10 deg | unmet | A, trim |
-| Output phase span in the whole-circuit transient (E) | 163.2 deg | 3.84 deg (ss_hot) | at least 90 deg | unmet at ss_hot, ss_cold | A, tran |
-| Closed-loop Re(Y) at x, least (E) | 0.688 mS | 0.211 mS (ff_cold) | project row, above 0 | met | A, ai_load |
-| Closed-loop Re(Y) at y, least (E) | -0.181 mS | -0.351 mS (ff_cold) | project row, above 0 | unmet | A, ai_load |
-| Gyrator ring-down, late over early window (E) | 0.0101 | 0.157 (ff_cold) | at most 0.5 | met | A, ai |
-| Ringing after a kick (E) | 0.00064 mV | 0.437 mV (ff_cold) | at most 1 mV | met | A, ring |
-| Start-up after supply ramps (E) | 427 ns | 741 ns (ss_cold) | at most 1000 ns | met | A, ring |
-| Distance from the healthy operating point after ramps (E) | 2.9e-6 % | 6.4e-6 % (ff_cold) | project row, 2 % | met | A, ring |
-| Largest thin-oxide voltage during ramps (E) | 1.305 V | 1.345 V (ss_cold) | at most 1.32 V | unmet at ss_cold | A, ring |
-| Power from both supplies, held codes (E) | 35.0 mW | | at most 40 mW | met | A, power |
-| Noise figure at 2.44 GHz (E) | 31.1 dB | | stretch, 20 dB | unmet | A, noise |
-| Input 1 dB compression (E) | none up to +3 dBm; small-signal gain -14.2 dB | | stretch, at least -10 dBm | no figure | A, p1db |
-| Worst S13 of the circulator alone, 1 to 5 GHz (E) | -11.6 dB | -10.8 dB (ss_cold) | project row, -10 dB | met | A, circulator_sp |
-| Model phase against the transistors over V_VAR, held codes (M against E) | 0.45 deg | | at most 5 deg | met | A, model |
-| Failed checks of the logic bench, reset test included | 0 of 10,504 | | at most 0 | met | A, logic |
-| Worst slack of the routed trim register, slow and fast corners, 5% derate | 0.354 ns, 0.115 ns (hold) | | at least 0 | met | A, flow |
-| Routing and placement violations of the trim register | 0 | | at most 0 | met | A, flow |
-| Extracted circulator alone, S21 at 2.44 GHz | -5.95 dB | -6.34 dB (ss_hot) | project row, at least -8 dB | met | A, core |
-| Core area from LVS, the four drawn cells | 63,845 um2 | | reported | | A, core |
+| Phase tuning range at 2.44 GHz, V_VAR 0 to 1.2 V (E) | 150.9 deg | 3.94 deg (ss_hot) | at least 90 deg | unmet at ss_hot, ss_cold | B, sp |
+| S31 over the tuning range (E) | -18.18 to -11.26 dB | -18.18 dB (tt) | -5 to -1 dB | unmet, out of reach | B, sp |
+| Largest S11, 2.40 to 2.48 GHz (E) | -7.80 dB | -6.40 dB (ss_hot) | at most -7 dB | unmet at ss_hot, ss_cold | B, sp |
+| Least Rollett K, 1 to 5 GHz (E) | 3.83 | 2.32 (ff_cold) | above 1 | met | B, sp |
+| Largest \|delta\|, 1 to 5 GHz (E) | 0.425 | 0.456 (ss_hot) | below 1 | met | B, sp |
+| Trim residual at 27 C, both codes held (E) | 6.08 deg | 22.0 deg (ss_hot, ss_cold) | at most 5 deg | unmet at tt, ss_hot, ss_cold | B, sp |
+| Largest phase slope over the mean slope (E) | 3.75 | | project row, 2 at tt | unmet | B, sp |
+| Phase sigma after trim, both codes held, 30 samples (E) | 28.2 deg | | at most 3 deg | unmet | B, trim |
+| Phase sigma before trim, 30 samples (E) | 103.6 deg | | printed only | | B, trim |
+| Phase sigma at V_VAR 0 and 1.2 V with the held codes, 30 samples (E) | 74.3, 13.4 deg | | printed only | | B, trim |
+| Largest step between codes, 30 samples (E) | 122.8 deg | | project row, 10 deg | unmet | B, trim |
+| Output phase span in the whole-circuit transient (E) | 148.0 deg | 3.82 deg (ss_hot) | at least 90 deg | unmet at ss_hot, ss_cold | B, tran |
+| Closed-loop Re(Y) at x, least (E) | 0.688 mS | 0.211 mS (ff_cold) | project row, above 0 | met | B, ai_load |
+| Closed-loop Re(Y) at y, least (E) | -0.181 mS | -0.351 mS (ff_cold) | project row, above 0 | unmet | B, ai_load |
+| Gyrator ring-down, late over early window (E) | 0.0102 | 0.158 (ff_cold) | at most 0.5 | met | B, ai |
+| Ringing after a kick (E) | 0.00064 mV | 0.482 mV (ff_cold) | at most 1 mV | met | B, ring |
+| Start-up after supply ramps (E) | 433 ns | 748 ns (ss_cold) | at most 1000 ns | met | B, ring |
+| Distance from the healthy operating point after ramps (E) | 3.5e-6 % | 5.4e-6 % (ff_cold) | project row, 2 % | met | B, ring |
+| Largest thin-oxide voltage during ramps (E) | 1.305 V | 1.345 V (ss_cold) | at most 1.32 V | unmet at ss_cold | B, ring |
+| Power from both supplies, held codes (E) | 35.0 mW | | at most 40 mW | met | B, power |
+| Noise figure at 2.44 GHz (E) | 29.9 dB | | stretch, 20 dB | unmet | B, noise |
+| Input 1 dB compression (E) | -21.8 dBm; small-signal gain -13.0 dB | | stretch, at least -10 dBm | unmet | P, p1db |
+| Worst S13 of the circulator alone, 1 to 5 GHz (E) | -11.6 dB | -10.8 dB (ss_cold) | project row, -10 dB | met | B, circulator_sp |
+| Model phase against the transistors over V_VAR, held codes (M against E) | 0.48 deg | | at most 5 deg | met | B, model |
+| Failed checks of the logic bench, reset test included | 0 of 10,504 | | at most 0 | met | B, logic |
+| Worst slack of the routed trim register, slow and fast corners, 5% derate | 0.354 ns, 0.115 ns (hold) | | at least 0 | met | B, flow |
+| Routing and placement violations of the trim register | 0 | | at most 0 | met | B, flow |
+| Extracted circulator alone, S21 at 2.44 GHz | -5.95 dB | -6.34 dB (ss_hot) | project row, at least -8 dB | met | B, core |
+| Core area from LVS, the four drawn cells | 63,845 um2 | | reported | | B, core |
 
-The compression bench steps the tone from -50 to +3 dBm and finds no compression inside that
-sweep, so its stretch row has no figure and the bench says so. The model row compares the model
-with the transistors at the held codes, where the model's load is the one-port's own impedance, so
-it checks the cascade with the circulator, not the split of the load into L and C. The model trim
-picks the same codes as the transistor trim at tt (phase 20, gain 31, model bench of run A).
+The trim residual and the phase sigma are read with both held codes after the whole trim. Run A of
+commit 1ea5a9a printed 0.41 degree of residual at tt and 29.4 degrees of sigma, read from the phase
+step's table with the gain code at 16; at tt the gain step to code 31 moves that phase by 14.7
+degrees, and the last step, with the gain held, keeps phase code 19 at 78.72 degrees against the
+reference of 84.8. The compression bench is not run by CI, so the macro's signoff run prints its
+stretch row as not measured; run P, which took 25 minutes, gives -21.8 dBm at the held codes 19
+and 31. The model row compares the model with the transistors at the held
+codes, where the model's load is the one-port's own impedance, so it checks the cascade with the
+circulator, not the split of the load into L and C. The model trim picks the same codes as the
+transistor trim at tt (phase 19, gain 31, model bench of run B).
 
-Block figures at typical, from run A:
+Block figures at typical, from run B:
 
 | Block | Figure | Value | Bench |
 |---|---|---|---|
@@ -116,12 +126,12 @@ Block figures at typical, from run A:
 | circulator, extracted | S11, S22, S33 | -8.21, -12.75, -8.33 dB | circulator_sp |
 | circulator, extracted | S31 (isolation), worst S13 over 1 to 5 GHz | -28.4, -11.6 dB | circulator_sp |
 | circulator | current from 3.3 V | 10.2 mA | circulator_sp |
-| LC load at the held codes (phase 20, gain 31), extracted | R at V_VAR 0, 0.6, 1.2 V | +10.6, +12.3, +14.5 ohm | sp |
-| LC load at the held codes, extracted | X at V_VAR 0, 0.6, 1.2 V | -21.5, +18.1, +57.4 ohm | sp |
-| LC load at the held codes, extracted | self-resonance of node x | 3.19 GHz | sp |
+| LC load at the held codes (phase 19, gain 31), extracted | R at V_VAR 0, 0.6, 1.2 V | +11.1, +13.1, +15.5 ohm | sp |
+| LC load at the held codes, extracted | X at V_VAR 0, 0.6, 1.2 V | -12.0, +29.0, +69.7 ohm | sp |
+| LC load at the held codes, extracted | self-resonance of node x | 3.14 GHz | sp |
 
-At the other corners the sp bench of run A gives R at V_VAR 0.6 V of -12.7 ohm at ff_cold (phase
-code 6), +146 ohm at ss_hot and +125 ohm at ss_cold (phase code 31), and node x resonates at 3.12,
+At the other corners the sp bench of run B gives R at V_VAR 0.6 V of -14.4 ohm at ff_cold (phase
+code 5), +146 ohm at ss_hot and +125 ohm at ss_cold (phase code 31), and node x resonates at 3.08,
 2.87 and 2.77 GHz.
 
 ## Layout of the repository
