@@ -5,6 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 import cmath
 import math
 import os
+import shutil
 import sys
 from pathlib import Path
 
@@ -17,6 +18,7 @@ from trim import spice  # noqa: E402
 
 DECKS = ROOT / "benches" / "decks"
 LOGIC_IMAGE = ROOT / "build" / "rtl" / "trim_ctrl"
+LOGIC_COPY = "trim_ctrl.vvp"
 FREQUENCY = 2.44e9
 VVAR_POINTS = [round(0.1 * step, 1) for step in range(13)]
 SCLK_PERIOD = 20e-9
@@ -245,11 +247,20 @@ def serial_load(code, gain, start=20e-9, vdd=1.2):
     return {"sclk_pwl": pwl(sclk), "sdi_pwl": pwl(sdi), "supd_pwl": pwl(supd), "rstn_pwl": pwl(rstn)}, end
 
 
-def logic_waves(bench, held):
-    waves, loaded = serial_load(held.code, held.gain, vdd=bench.vdd)
+def copy_logic_image(folder):
+    """Copy the trim register's Icarus image into the run folder, where the decks run.
+
+    ngspice lowercases the deck, d_cosim's file name among it, so an absolute path with a capital
+    letter in it is not found; the decks name the copy by its lowercase name instead.
+    """
     if not LOGIC_IMAGE.exists():
         raise SystemExit(f"bench: {LOGIC_IMAGE} is missing; run make rtl")
-    waves["logic_image"] = str(LOGIC_IMAGE)
+    shutil.copyfile(LOGIC_IMAGE, Path(folder) / LOGIC_COPY)
+
+
+def logic_waves(bench, held):
+    waves, loaded = serial_load(held.code, held.gain, vdd=bench.vdd)
+    waves["logic_image"] = LOGIC_COPY
     waves["logic_threshold"] = f"{bench.vdd / 2:g}"
     waves["logic_high"] = f"{bench.vdd:g}"
     return waves, loaded
@@ -298,6 +309,7 @@ def tran_runs(bench, held, vvar_points, stops, name, saved, amplitudes, fines, s
                    {"code": held.code, "gain": held.gain, "vvar": vvar_points[index]}, waves)
         return measure.read_columns(bench.folder / f"{name}_{index}.dat", 1 + len(saved))
 
+    copy_logic_image(bench.folder)
     with ThreadPoolExecutor(max_workers=len(vvar_points)) as pool:
         runs = list(pool.map(one, range(len(vvar_points))))
     for rows, intervals in zip(runs, fines):

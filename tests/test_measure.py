@@ -174,6 +174,7 @@ def test_tran_runs_take_their_settings_run_by_run(monkeypatch, tmp_path):
     bench = type("Bench", (), {"vdd": 1.2, "step": 3e-12, "coarse": 1e-10, "method": "trap", "folder": tmp_path})()
     bench.deck = deck
     monkeypatch.setattr(comshift_bench, "logic_waves", lambda bench, held: ({}, 0.0))
+    monkeypatch.setattr(comshift_bench, "copy_logic_image", lambda folder: None)
     held = type("Held", (), {"code": 1, "gain": 2})()
     comshift_bench.tran_runs(bench, held, [0.0, 1.2], [1e-9] * 2, "shared", ["v(a)"], ["0 0"] * 2, [[]] * 2)
     assert [entry[1:] for entry in seen] == [("1e-09", "0 0", "0 0")] * 2

@@ -72,6 +72,7 @@ def test_logic_testbench_shares_the_draw(setting):
     if not comshift_bench.LOGIC_IMAGE.exists():
         pytest.fail(f"{comshift_bench.LOGIC_IMAGE} is missing; run make rtl")
     held = type("Held", (), {"code": 16, "gain": 16})()
+    comshift_bench.copy_logic_image(folder)
     waves, _ = comshift_bench.logic_waves(bench, held)
     waves.update(amplitude_pwl="0 0", vvar_pwl="0 {vvar}", grid_pwl="0 0")
     # The logic holds every code bit low at the operating point, so compare with both codes at 0 there.

@@ -377,3 +377,19 @@ def test_session_answers_each_batch_and_fails_on_an_error(tmp_path, monkeypatch)
         with pytest.raises(spice.SpiceError, match="no such command"):
             session.ask(["frobnicate"])
     assert "node 1.5" in (tmp_path / "divider.log").read_text()
+
+
+def test_logic_image_is_named_in_lowercase_from_the_run_folder(tmp_path, monkeypatch):
+    # ngspice lowercases the deck, so an absolute path with a capital letter would not be found
+    image = tmp_path / "Build" / "trim_ctrl"
+    image.parent.mkdir()
+    image.write_bytes(b"#! vvp image\n")
+    monkeypatch.setattr(comshift_bench, "LOGIC_IMAGE", image)
+    folder = tmp_path / "Run"
+    folder.mkdir()
+    comshift_bench.copy_logic_image(folder)
+    bench = type("Bench", (), {"vdd": 1.2})()
+    waves, _ = comshift_bench.logic_waves(bench, type("Held", (), {"code": 3, "gain": 4})())
+    name = waves["logic_image"]
+    assert name == name.lower() and "/" not in name
+    assert (folder / name).read_bytes() == image.read_bytes()
