@@ -372,11 +372,19 @@ loaded with eight or more processes throughout. The floor is the operating point
 reads 19 points and a trim bench sample 40, each 3.3 s alone and about 4 s with the machine full, so
 the 56 trims of a run and the trim bench's sweeps hold about 110 core-minutes before any
 measurement, and the gmin factor above is the only solver setting tried that shortened an operating
-point. CI stays above 30 minutes, and the item stays open in signoff/pending (ci_length).
+point. On clean clones at commit 305feab ``.ci/run`` took 34.6 minutes with ../shared beside the
+clone and 36.6 with nothing beside it (runs C and D of the README), with the same figures as run B.
+CI stays above 30 minutes, and the item stays open in signoff/pending (ci_length).
 
 **make sp stopped on a fresh clone.** The sp bench simulates the drawn cells from build/gds, and
 ``make sp`` built only the trim register, so a new clone stopped with "there is no file
 build/gds/circulator.gds". The sp and signoff targets now draw the layout first.
+
+**The trim register's image was not found under a path with a capital letter.** ngspice lowercases
+the deck, d_cosim's file name among it, so the tone decks' absolute path to build/rtl/trim_ctrl
+named a folder that did not exist when the clone lay under /tmp/cc/C, and ``make test`` failed in
+the test that the logic testbench shares the draw (first clean-clone ``.ci/run`` at commit 9d7cf35).
+The benches now copy the image into each run folder and name the copy there, in lowercase.
 
 Layout
 ------

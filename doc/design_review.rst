@@ -357,8 +357,8 @@ Where findings 23 to 35 stand in run B of the README:
   nothing under build/ is read by another run.
 - 26: partly done. The tone transients run at V_VAR 0 and 1.2 V, the trim searches outside the trim
   bench, and no bench run took over 15 minutes (the longest, a ring run, 9.3 minutes in run B), but
-  the macro's signoff run took 40.5 minutes in run B, and CI stays above 30 minutes (open item
-  ci_length).
+  the macro's signoff run took 40.5 minutes in run B, and ``.ci/run`` on clean clones 34.6 and 36.6
+  minutes (runs C and D), above 30 (open item ci_length).
 - 32 and 35: done in the trim. With both codes held, trim_coverage reads 6.08 degrees at tt, 0.69 at
   ff_cold and 22.0 at ss_hot and ss_cold, and phase_sigma 28.2 degrees over 30 samples; the sp bench's
   own phase at V_VAR 0.6 V at tt, 78.72 degrees, equals the trim's held-code phase. The 6.7 degree

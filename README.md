@@ -39,6 +39,11 @@ make flow    # stock OpenROAD flow on the trim register, in build/flow
 make plots RUN=FOLDER SOURCE='signoff run at COMMIT'  # datasheet curves (needs matplotlib)
 ```
 
+`make sp` and `make p1db` print the bench's figures and the rows it feeds; `signoff sim` exits
+non-zero while one of those rows is missed, so on the macro as it stands (s31 and the trim rows miss
+at tt) make ends with an error after printing them. On a fresh clone at commit 305feab `make sp`
+drew the core and ran in 2 minutes.
+
 `.ci/run` installs what it uses, builds the trim register for ngspice, draws the core, runs
 `make test`, then `signoff run` on signoff/comshift.toml (the macro) and signoff/core.toml (DRC,
 LVS and one row on the drawn cells alone), and prints `signoff/pending`. signoff/p1db.toml adds the
@@ -48,11 +53,13 @@ Every command bench run trims its own circuit and mismatch sample first, at 27 C
 supplies, then holds both codes at its corner's supply and temperature. The trim keeps the phase
 code, then the gain code, then searches the phase code once more with the gain code held, all in
 one ngspice process, and the residual and the trimmed phase are read with both held codes. No bench
-reads a file that another bench or run wrote. The macro's signoff run is the long part of CI: in
-run B (below) it took 40.5 minutes on 8 cores, against the 30 minutes asked of the whole of CI. Every point of a
-trim costs one operating point of 2 to 4 s, and the 30 mismatch samples of the trim bench with their
-full phase sweeps, the 12 ring runs and the tone transients take most of it; the item stays open in
-`signoff/pending` (ci_length), and no bench run took over 15 minutes.
+reads a file that another bench or run wrote. The macro's signoff run is the long part of CI.
+`.ci/run` on a clean clone at commit 305feab took 34.6 minutes on 8 cores in run C (below) and
+36.6 minutes in run D, against the 30 minutes asked of it; the macro's signoff run alone took 40.5
+minutes in run B, on a machine with other work on it. Every point of a trim costs one operating
+point of 2 to 4 s, and the 30 mismatch samples of the trim bench with their full phase sweeps, the
+12 ring runs and the tone transients take most of the time. The item stays open in
+`signoff/pending` (ci_length); no bench run took over 15 minutes.
 
 The trim register takes ten bits on SDI, MSB first, the phase code and then the gain code, and
 copies both into their latches on a rising SCLK edge while SUPD is high. RST_N sets both codes to 16.
@@ -67,12 +74,15 @@ and well sit on each pair's centre, which keeps their junctions off node x, and 
 an estimate of each well's junction on the centres, because neither the kit's pMOS model nor the
 extraction carries it. On this core the load tunes at tt and ff_cold, and with both codes held it
 trims within 5 degrees at ff_cold only (6.1 degrees at tt), while the slow corners are far off: the
-ss die trims to the end of the phase DAC at 27 C, and at 1.08 V its loss climbs past +120 ohm. S31 stays below its window at tt and at the slow corners, because the gain
-cell that is stable at ff_cold with its code at the top cannot bring R below zero at tt. Every
+ss die trims to the end of the phase DAC at 27 C, and at 1.08 V its loss climbs past +120 ohm.
+S31 stays below its window at tt and at the slow corners, because the gain cell that is stable at ff_cold with its code at the top cannot bring R below zero at tt. Every
 unmet row stands in `signoff/pending` with its figure.
 
 Run B is `signoff run` of signoff/comshift.toml and of signoff/core.toml at commit 52adc11 on
-2026-12-24, in a checkout with ../shared beside it. Run P is `make p1db` at the same commit. Every figure below is from run B
+2026-12-24, in a checkout with ../shared beside it. Run P is `make p1db` at the same commit. Runs C
+and D are `.ci/run` on clean clones at commit 305feab on 2026-12-24, with an empty HOME, C with
+../shared beside the clone and D with nothing beside it; both ended SIGNOFF OPEN for the macro and
+SIGNOFF PASS for the core, and the macro's figures of runs C and D equal run B's in every row. Every figure below is from run B
 unless the Run column names another.
 
 | Figure | Typical | Worst corner | Limit | Status | Run |
