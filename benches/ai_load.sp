@@ -5,8 +5,10 @@
 .param code=0 gain=0 vvar=0.6 inx=1 iny=0
 
 * KLU: at ss_cold with phase code 0 and gain code 31 the Sparse solver failed gmin, source and
-* transient stepping to the operating point (NaN at the circulator), while KLU converged
-.option klu
+* transient stepping to the operating point (NaN at the circulator), while KLU converged.
+* Gmin steps of 1.5 and no direct Newton attempt, as in the command benches: at ss_cold the 24
+* cases printed the same figures to every digit as with the default steps, in 190 s instead of 312.
+.option klu gminfactor=1.5 noopiter
 
 xdut rfin rfout vvar iref t0 t1 t2 t3 t4 g0 g1 g2 g3 g4 vdd vddhv 0 comshift
 
@@ -72,9 +74,10 @@ foreach code 0 31
       echo admittance_x_ms = $&ymin
       echo "case x code $code gain $gain vvar $vt: least Re(Y) $&ymin mS at $&fghz GHz"
 
-      alterparam inx = 0
-      alterparam iny = 1
-      reset
+      * the same codes and V_VAR: the injection moves to y without a reset, and ac takes its own
+      * operating point again
+      alter iinjectx acmag = 0
+      alter iinjecty acmag = 1
       ac dec 200 0.5e9 10e9
       let yreal = real(1/v(xdut.y))*1e3
       meas ac ymin min yreal

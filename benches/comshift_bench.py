@@ -29,8 +29,10 @@ EDGE = 100e-12
 TRAN_STEP = 4e-12
 TRAN_METHOD = "trap"
 TRAN_VVAR = [0.0, 1.2]
-# Outside the tone windows the step may grow to 100 ps, where only the bias and the logic move.
-TRAN_MAX_STEP = 100e-12
+# Outside the tone windows the step may grow to 200 ps, where only the bias and the logic move. At tt
+# with V_VAR 0 the phase read 178.353 degrees with 200 ps as with 100 ps, in 11,425 time points
+# instead of 14,013.
+TRAN_MAX_STEP = 200e-12
 GRID_SPACING = 1.8
 # The tone starts 8 ns ahead of its window, and the window holds 10 periods. In the 4 ps run at tt
 # the phase in such a window agreed within 0.05 degree with a 20-period window 10 ns after the
@@ -49,12 +51,14 @@ RAMP_WINDOW = 3e-6
 RAMP_MAX_STEP = 10e-9
 KICK_AT = 2e-9
 KICK_PLACES = ["x", "p2", "rf"]
-# Trapezoidal at 10 ps, 10 points in a period of a 10 GHz mode. Trapezoidal integration maps a
+# Trapezoidal at 20 ps, 5 points in a period of a 10 GHz mode. Trapezoidal integration maps a
 # growing mode to a growing one and adds no damping of its own at any step, where Gear at 2 ps takes
-# roughly a quarter off such a mode every 10 ns. Halving the step moved the ring-down at ff_cold
-# (phase and gain codes 31, V_VAR 0, kick at x) from 0.0371 to 0.0362.
+# roughly a quarter off such a mode every 10 ns. At the worst cases of the rows (ff_cold) 20 ps reads
+# more than 10 ps, never less: ringing 0.519 and 0.528 mV against 0.482 and 0.471 (V_VAR 0, kicks
+# at x and rf), ring-down 0.114 to 0.162 against 0.1075 to 0.158 (phase code 0, gain code 31, V_VAR 0);
+# halving 10 ps had moved a ring-down from 0.0371 to 0.0362.
 KICK_METHOD = "trap"
-KICK_STEP = 10e-12
+KICK_STEP = 20e-12
 AI_GAINS = [31]
 # The sp sweep and the trim's last step read the same point in two decks of one draw.
 HELD_PHASE_TOLERANCE = 0.05

@@ -376,6 +376,39 @@ point. On clean clones at commit 305feab ``.ci/run`` took 34.6 minutes with ../s
 clone and 36.6 with nothing beside it (runs C and D of the README), with the same figures as run B.
 CI stays above 30 minutes, and the item stays open in signoff/pending (ci_length).
 
+**CI still ran for 35 minutes: the second attempt.** After the first attempt the clean-clone runs
+took 34.6 and 36.6 minutes (runs C and D of the README). The spec rows' runs of run C add up to
+about 230 minutes of wall time on 8 cores and end at 31.6 minutes, with the admittance bench at
+ss_cold last (4.5 minutes) and the planted faults after it (2.2 minutes). Four more cuts, each read
+against the setting it replaces, none touching the circuit:
+
+- Every operating point goes to gmin stepping at once (``noopiter``), without the direct Newton
+  attempt that fails: 490 Newton iterations instead of 591 for phase codes 0, 19 and 31 at gain code
+  31 (tt, one deck), with the same phase and level to every printed digit. A gshunt would shorten
+  the stepping further but moves the answer: 1e-9 S moved the phase at code 19 by 2.5 degrees,
+  1e-10 S by 0.25 and 1e-8 S by 23, so the macro has a node that a nanoampere detunes. It was not
+  taken, and the node was not looked for.
+- The kicks run trapezoidal at 20 ps instead of 10 ps. At the worst cases of the rows, ff_cold, the
+  longer step reads more ringing, not less: 0.519, 0.122 and 0.528 mV against 0.482, 0.113 and
+  0.471 mV after kicks at x, p2 and rf (ring deck at V_VAR 0, codes 5/31), and ring-downs of 0.114,
+  0.160 and 0.162 against 0.1075, 0.157 and 0.158 (ai deck, phase code 0, gain code 31, V_VAR 0),
+  in 100 s instead of 174 s and 61 s instead of 90 s.
+- The tone transients may step 200 ps outside the tone windows instead of 100 ps. At tt the phase
+  at V_VAR 0 read 178.353 degrees both ways, in 11,425 time points instead of 14,013.
+- The admittance bench takes the same gmin steps and no direct Newton attempt, and moves the
+  injection from x to y with alter instead of a reset. At ss_cold its 24 cases printed the same
+  figures to every digit, in 172 s instead of 312 (one deck each, side by side).
+
+One cut was tried and dropped. The tone window's steps of at most 4 ps come from PWL corners, and
+ngspice restarts each step after a corner at a tenth of the spacing, in first order, so the steps
+average 1.6 ps and a tone transient takes 8,000 of its 14,000 time points in its 13 fine
+nanoseconds. An XSPICE square wave whose edges are temporary breakpoints forced steps of exactly
+4 ps instead, 3,300 points for the window, but the macro then read -154.6 degrees at V_VAR 0 with
+an output 17 dB lower, with trapezoidal and with Gear integration alike, against 178.35 degrees
+with the corners and 178.9 degrees and -18.1 dB in the S-parameter sweep (tt, hand decks from the
+tran bench's deck). The corners stay, and their short steps carry the accuracy; the halved run
+(``tran_halved``) checks them. The cause of the difference was not found.
+
 **make sp stopped on a fresh clone.** The sp bench simulates the drawn cells from build/gds, and
 ``make sp`` built only the trim register, so a new clone stopped with "there is no file
 build/gds/circulator.gds". The sp and signoff targets now draw the layout first.

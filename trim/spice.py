@@ -12,11 +12,14 @@ DONE = "comshift deck done"
 # Every operating point of the macro starts on a singular matrix at a PSP noise node and falls to
 # dynamic gmin stepping. A gmin factor of 1.5 in place of 10 took 245 to 490 Newton iterations
 # instead of 577 to 809 at phase codes 0, 4, 8, 24 and 31 (tt, extracted core); 1.2, 1.3, 1.7, 2
-# and 3 took more than 1.5.
-OP_OPTIONS = ".option gminfactor=1.5"
+# and 3 took more than 1.5. noopiter starts gmin stepping at once, without the direct Newton
+# attempt that fails: 490 iterations instead of 591 for phase codes 0, 19 and 31 at gain code 31,
+# with the same phase and level to every printed digit. A gshunt, which would shorten the stepping,
+# moves the answer: 1e-9 S moved the phase at code 19 by 2.5 degrees and 1e-10 S by 0.25.
+OP_OPTIONS = ".option gminfactor=1.5 noopiter"
 # KLU solves these decks about 30% faster than the default sparse solver, with the same result.
 # It breaks .noise, so the noise deck goes without it.
-FAST_OPTIONS = ".option klu gminfactor=1.5"
+FAST_OPTIONS = ".option klu gminfactor=1.5 noopiter"
 
 _ERROR = re.compile(r"^\s*(error\b|fatal\b)|error:|simulation\(s\) aborted|timestep too small|"
                     r"no such command|unable to open|undefined parameter|too (few|many) parameters|"
