@@ -30,8 +30,8 @@ TRAN_STEP = 4e-12
 TRAN_METHOD = "trap"
 TRAN_VVAR = [0.0, 1.2]
 # Outside the tone windows the step may grow to 200 ps, where only the bias and the logic move. At tt
-# with V_VAR 0 the phase read 178.353 degrees with 200 ps as with 100 ps, in 11,425 time points
-# instead of 14,013.
+# the phase read 178.353 and 30.388 degrees at V_VAR 0 and 1.2 V with 200 ps as with 100 ps, in
+# 11,425 time points instead of 14,013.
 TRAN_MAX_STEP = 200e-12
 GRID_SPACING = 1.8
 # The tone starts 8 ns ahead of its window, and the window holds 10 periods. In the 4 ps run at tt
@@ -60,6 +60,9 @@ KICK_PLACES = ["x", "p2", "rf"]
 KICK_METHOD = "trap"
 KICK_STEP = 20e-12
 AI_GAINS = [31]
+# Phase and gain codes of the admittance bench, both ends of each DAC, and its two nodes
+ADMITTANCE_CODES = [0, 31]
+ADMITTANCE_NODES = ["x", "y"]
 # The sp sweep and the trim's last step read the same point in two decks of one draw.
 HELD_PHASE_TOLERANCE = 0.05
 
@@ -452,6 +455,45 @@ def run_ai(bench):
             emit("decay_ratio", ratio)
 
 
+def run_ai_load(bench):
+    """Least Re(Y) at x and at y, 0.5 to 10 GHz, phase and gain codes 0 and 31, V_VAR 0, 0.6, 1.2 V.
+
+    Each case is one operating point and two AC sweeps, injecting at x and then at y. The two phase
+    codes run side by side, one ngspice process each, so the bench, the last of a signoff run, holds
+    its end for half as long. KLU: at ss_cold with phase code 0 and gain code 31 the Sparse solver
+    failed gmin, source and transient stepping to the operating point (NaN at the circulator).
+    """
+    def one(code):
+        control = "\n.control\n"
+        for gain in ADMITTANCE_CODES:
+            for vvar in LOAD_VVAR:
+                control += (f"alterparam code={code}\nalterparam gain={gain}\nalterparam vvar={vvar}\n"
+                            "alterparam inx=1\nalterparam iny=0\nreset\n")
+                for node in ("x", "y"):
+                    if node == "y":
+                        # same codes and V_VAR: the injection moves without a reset, and ac takes
+                        # its own operating point again
+                        control += "alter iinjectx acmag=0\nalter iinjecty acmag=1\n"
+                    control += (f"ac dec 200 0.5e9 10e9\nlet yreal = real(1/v(xdut.{node}))*1e3\n"
+                                "meas ac ymin min yreal\nmeas ac fmin min_at yreal\n"
+                                f"echo \"admittance {ADMITTANCE_NODES.index(node)} {code} {gain} {vvar} $&ymin $&fmin\"\n"
+                                "destroy all\n")
+        text = bench.deck(f"ai_load_{code}", "ai_load_testbench.cir", control,
+                          {"code": code, "gain": 0, "vvar": 0.6, "inx": 1, "iny": 0})
+        return spice.records(text, "admittance", 6)
+
+    with ThreadPoolExecutor(max_workers=len(ADMITTANCE_CODES)) as pool:
+        runs = list(pool.map(one, ADMITTANCE_CODES))
+    rows = [row for run in runs for row in run]
+    if len(rows) != len(ADMITTANCE_NODES) * len(ADMITTANCE_CODES) ** 2 * len(LOAD_VVAR):
+        raise SystemExit(f"bench: {len(rows)} admittance cases read")
+    for index, code, gain, vvar, least, frequency in rows:
+        node = ADMITTANCE_NODES[int(index)]
+        print(f"case {node} code {code:g} gain {gain:g} vvar {vvar:g}: least Re(Y) {least:.6g} mS "
+              f"at {frequency / 1e9:.6g} GHz", file=sys.stderr)
+        emit(f"admittance_{node}_ms", least, 6)
+
+
 def run_power(bench):
     held = bench.held_trim()
     _, loaded = serial_load(held.code, held.gain, vdd=bench.vdd)
@@ -523,7 +565,7 @@ def run_p1db(bench):
 
 
 def main(argv=None):
-    benches = {"sp": run_sp, "trim": run_trim, "tran": run_tran, "ring": run_ring, "ai": run_ai,
+    benches = {"sp": run_sp, "trim": run_trim, "tran": run_tran, "ring": run_ring, "ai": run_ai, "ai_load": run_ai_load,
                "power": run_power, "noise": run_noise, "p1db": run_p1db}
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(benches))

@@ -377,14 +377,16 @@ clone and 36.6 with nothing beside it (runs C and D of the README), with the sam
 CI stays above 30 minutes, and the item stays open in signoff/pending (ci_length).
 
 **CI still ran for 35 minutes: the second attempt.** After the first attempt the clean-clone runs
-took 34.6 and 36.6 minutes (runs C and D of the README). The spec rows' runs of run C add up to
-about 230 minutes of wall time on 8 cores and end at 31.6 minutes, with the admittance bench at
+took 34.6 and 36.6 minutes (runs C and D of the README). The runs of run C add up to 237 minutes of
+wall time on 8 cores, and the spec rows end at 31.6 minutes, with the admittance bench at
 ss_cold last (4.5 minutes) and the planted faults after it (2.2 minutes). Four more cuts, each read
 against the setting it replaces, none touching the circuit:
 
 - Every operating point goes to gmin stepping at once (``noopiter``), without the direct Newton
   attempt that fails: 490 Newton iterations instead of 591 for phase codes 0, 19 and 31 at gain code
-  31 (tt, one deck), with the same phase and level to every printed digit. A gshunt would shorten
+  31 (tt, one deck with a reset before each point), with the same phase and level to every printed
+  digit. In the trim's own sequence, codes set by alter with no reset, eight points took 2,587
+  iterations instead of 2,813 and the same 28 s, so it shortens the trims by nothing measurable. A gshunt would shorten
   the stepping further but moves the answer: 1e-9 S moved the phase at code 19 by 2.5 degrees,
   1e-10 S by 0.25 and 1e-8 S by 23, so the macro has a node that a nanoampere detunes. It was not
   taken, and the node was not looked for.
@@ -394,7 +396,8 @@ against the setting it replaces, none touching the circuit:
   0.160 and 0.162 against 0.1075, 0.157 and 0.158 (ai deck, phase code 0, gain code 31, V_VAR 0),
   in 100 s instead of 174 s and 61 s instead of 90 s.
 - The tone transients may step 200 ps outside the tone windows instead of 100 ps. At tt the phase
-  at V_VAR 0 read 178.353 degrees both ways, in 11,425 time points instead of 14,013.
+  read 178.353 and 30.388 degrees at V_VAR 0 and 1.2 V both ways, in 11,425 time points instead of
+  14,013.
 - The admittance bench takes the same gmin steps and no direct Newton attempt, and moves the
   injection from x to y with alter instead of a reset. At ss_cold its 24 cases printed the same
   figures to every digit, in 172 s instead of 312 (one deck each, side by side).
@@ -408,6 +411,35 @@ an output 17 dB lower, with trapezoidal and with Gear integration alike, against
 with the corners and 178.9 degrees and -18.1 dB in the S-parameter sweep (tt, hand decks from the
 tran bench's deck). The corners stay, and their short steps carry the accuracy; the halved run
 (``tran_halved``) checks them. The cause of the difference was not found.
+
+With these cuts ``.ci/run`` on a clean clone with ../shared beside it took 33.0 minutes, exit 0
+(run E of the README, commit c5d5565). Only the kick rows moved against run C: the largest ringing
+is 0.528 mV and the largest ring-down 0.162, both at ff_cold; every other figure is the same. The
+trim samples ran 2.8 to 3.1 minutes each with the machine full, longer than in run C, and the runs
+add up to 226 minutes of wall time against 237 in run C: the trim bench 77 (76 in run C), the ring
+runs 66 (74), the tone transients 27 (27) on two processes each, ai 20 (25), the admittance bench
+11 (14) and sp 13 (11). The spec rows ended at 29.3 minutes and the planted faults at 32.0.
+
+**CI length, the third attempt.** The admittance bench ended the spec rows alone, at ss_cold, for
+3.4 minutes of run E. It is now a command bench that runs phase codes 0 and 31 side by side, one
+ngspice process each, on the same testbench: at ss_cold its 24 cases printed the same figures to
+every digit as the single deck, in 2.1 minutes instead of 2.9 (``signoff sim`` at ss_cold,
+2026-12-24). The tail of the run, after the last trim sample, cannot be made shorter than the
+planted faults (the model and power benches, 2.3 to 2.7 minutes) that signoff starts after the spec
+rows.
+
+What holds CI above 30 minutes, from runs C and E: every operating point of the macro costs about
+350 Newton iterations of gmin stepping, 3 to 4 s, and no solver setting tried shortens it without
+moving the answer (the gmin factor and noopiter above; node sets, rshunt, gshunt, source stepping
+and spice3 gmin stepping in the first attempt). The 30 trim samples need their full sweeps for
+trim_step, and every one of the 56 other bench runs trims its own circuit, about 2,500 operating
+points in a run. Each Newton iteration evaluates every transistor of the macro, 1,547 of them, and
+630 of those are the static CMOS decoders of the two trim DACs (315 of each DAC's 415 transistors),
+which hold still at every operating point. Decoding the codes in the trim register instead, so that
+each DAC keeps its 31 switched sinks, would take about 40% of the devices out of every iteration; the
+share of the iteration time that they take was not measured. That is a change of the circuit, and
+it waits for the DAC's next revision; until then the item stays open in signoff/pending
+(ci_length).
 
 **make sp stopped on a fresh clone.** The sp bench simulates the drawn cells from build/gds, and
 ``make sp`` built only the trim register, so a new clone stopped with "there is no file

@@ -1,0 +1,45 @@
+* whole macro, ports terminated, a unit AC current into x or y; the bench reads the total
+* admittance there as 1/v
+xdut rfin rfout vvar iref t0 t1 t2 t3 t4 g0 g1 g2 g3 g4 vdd vddhv 0 comshift
+
+* supplies
+vsupply vdd 0 {vdd}
+vsupplyhv vddhv 0 {vddhv}
+
+* terminations, next stage 50 ohm with 100 fF
+rsource rfin 0 50
+rload rfout 0 50
+cnext rfout 0 100f
+
+* unit AC current into x or y
+iinjectx 0 xdut.x dc 0 ac {inx}
+iinjecty 0 xdut.y dc 0 ac {iny}
+
+* phase control and bias
+vvarsource vvar_src 0 {vvar}
+rvvar vvar_src vvar 1k
+iiref 0 iref 20u
+riref iref 0 1meg
+ciref iref 0 0.5p
+
+* phase and gain codes through 1 kohm
+vbit0 bit0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
+vbit1 bit1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vbit2 bit2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vbit3 bit3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vbit4 bit4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+rbit0 bit0 t0 1k
+rbit1 bit1 t1 1k
+rbit2 bit2 t2 1k
+rbit3 bit3 t3 1k
+rbit4 bit4 t4 1k
+vgbit0 gbit0 0 {vdd*(floor(gain/1) - 2*floor(gain/2))}
+vgbit1 gbit1 0 {vdd*(floor(gain/2) - 2*floor(gain/4))}
+vgbit2 gbit2 0 {vdd*(floor(gain/4) - 2*floor(gain/8))}
+vgbit3 gbit3 0 {vdd*(floor(gain/8) - 2*floor(gain/16))}
+vgbit4 gbit4 0 {vdd*(floor(gain/16) - 2*floor(gain/32))}
+rgbit0 gbit0 g0 1k
+rgbit1 gbit1 g1 1k
+rgbit2 gbit2 g2 1k
+rgbit3 gbit3 g3 1k
+rgbit4 gbit4 g4 1k
