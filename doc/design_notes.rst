@@ -386,8 +386,8 @@ against the setting it replaces, none touching the circuit:
   attempt that fails: 490 Newton iterations instead of 591 for phase codes 0, 19 and 31 at gain code
   31 (tt, one deck with a reset before each point), with the same phase and level to every printed
   digit. In the trim's own sequence, codes set by alter with no reset, eight points took 2,587
-  iterations instead of 2,813 and the same 28 s, so it shortens the trims by nothing measurable. A gshunt would shorten
-  the stepping further but moves the answer: 1e-9 S moved the phase at code 19 by 2.5 degrees,
+  iterations instead of 2,813 and the same 28 s, so it shortens the trims by nothing measurable. A
+  gshunt would shorten the stepping further but moves the answer: 1e-9 S moved the phase at code 19 by 2.5 degrees,
   1e-10 S by 0.25 and 1e-8 S by 23, so the macro has a node that a nanoampere detunes. It was not
   taken, and the node was not looked for.
 - The kicks run trapezoidal at 20 ps instead of 10 ps. At the worst cases of the rows, ff_cold, the
@@ -413,30 +413,32 @@ tran bench's deck). The corners stay, and their short steps carry the accuracy; 
 (``tran_halved``) checks them. The cause of the difference was not found.
 
 With these cuts ``.ci/run`` on a clean clone with ../shared beside it took 33.0 minutes, exit 0
-(run E of the README, commit c5d5565). Only the kick rows moved against run C: the largest ringing
+(run G of the README, commit c5d5565). Only the kick rows moved against run C: the largest ringing
 is 0.528 mV and the largest ring-down 0.162, both at ff_cold; every other figure is the same. The
-trim samples ran 2.8 to 3.1 minutes each with the machine full, longer than in run C, and the runs
+trim samples ran 2.0 to 3.1 minutes each with the machine full, 2.55 on average as in run C, and the runs
 add up to 226 minutes of wall time against 237 in run C: the trim bench 77 (76 in run C), the ring
 runs 66 (74), the tone transients 27 (27) on two processes each, ai 20 (25), the admittance bench
 11 (14) and sp 13 (11). The spec rows ended at 29.3 minutes and the planted faults at 32.0.
 
 **CI length, the third attempt.** The admittance bench ended the spec rows alone, at ss_cold, for
-3.4 minutes of run E. It is now a command bench that runs phase codes 0 and 31 side by side, one
+3.4 minutes of run G. It is now a command bench that runs phase codes 0 and 31 side by side, one
 ngspice process each, on the same testbench: at ss_cold its 24 cases printed the same figures to
 every digit as the single deck, in 2.1 minutes instead of 2.9 (``signoff sim`` at ss_cold,
-2026-12-24). The tail of the run, after the last trim sample, cannot be made shorter than the
-planted faults (the model and power benches, 2.3 to 2.7 minutes) that signoff starts after the spec
+2026-12-24). On a clean clone with nothing beside it ``.ci/run`` then took 34.2 minutes, exit 0 (run H of the README, commit dcb26da), with the same figures as run G:
+the admittance bench took 2.3 to 2.7 minutes a corner, but the trim samples ran 2.5 to 3.4 minutes
+each, 2.9 on average, and the runs added up to 240 minutes. The tail of the run cannot be made shorter than the
+planted faults (the model and power benches, 2.3 to 2.9 minutes) that signoff starts after the spec
 rows.
 
-What holds CI above 30 minutes, from runs C and E: every operating point of the macro costs about
+What holds CI above 30 minutes, from runs C and G: every operating point of the macro costs about
 350 Newton iterations of gmin stepping, 3 to 4 s, and no solver setting tried shortens it without
 moving the answer (the gmin factor and noopiter above; node sets, rshunt, gshunt, source stepping
 and spice3 gmin stepping in the first attempt). The 30 trim samples need their full sweeps for
 trim_step, and every one of the 56 other bench runs trims its own circuit, about 2,500 operating
-points in a run. Each Newton iteration evaluates every transistor of the macro, 1,547 of them, and
-630 of those are the static CMOS decoders of the two trim DACs (315 of each DAC's 415 transistors),
+points in a run. Each Newton iteration evaluates every transistor of the macro, 1,512 of them, and
+628 of those are the static CMOS decoders of the two trim DACs (314 of each DAC's 414 transistors),
 which hold still at every operating point. Decoding the codes in the trim register instead, so that
-each DAC keeps its 31 switched sinks, would take about 40% of the devices out of every iteration; the
+each DAC keeps its 31 switched sinks, would take about 42% of the transistors out of every iteration; the
 share of the iteration time that they take was not measured. That is a change of the circuit, and
 it waits for the DAC's next revision; until then the item stays open in signoff/pending
 (ci_length).

@@ -284,8 +284,9 @@ read once more, by hand calculation only (findings 30 to 34). No limit was eased
        about 10 minutes each, and the 30 mismatch samples swept every code.
      - serious
      - Partly done: the tone transients run at V_VAR 0 and 1.2 V, the trim searches outside the trim
-       bench, the compression bench runs by ``make p1db``, and no bench run takes over 15 minutes;
-       CI still takes over 30 minutes (open item ci_length).
+       bench, the compression bench runs by ``make p1db``, the kicks run at 20 ps, the admittance
+       bench runs its two phase codes side by side, and no bench run takes over 15 minutes; CI still
+       takes over 30 minutes after three recorded attempts (open item ci_length).
      - the length of ``.ci/run`` in the README
    * - 27
      - The model takes C(V_VAR) as the series capacitance that the whole load needs at the held
@@ -358,7 +359,10 @@ Where findings 23 to 35 stand in run B of the README:
 - 26: partly done. The tone transients run at V_VAR 0 and 1.2 V, the trim searches outside the trim
   bench, and no bench run took over 15 minutes (the longest, a ring run, 9.3 minutes in run B), but
   the macro's signoff run took 40.5 minutes in run B, and ``.ci/run`` on clean clones 34.6 and 36.6
-  minutes (runs C and D), above 30 (open item ci_length).
+  minutes (runs C and D), then 33.0 and 34.2 minutes after the second and third attempts
+  (runs G and H), above 30 (open item ci_length). The operating point is the floor: about 350 Newton
+  iterations of gmin stepping, 3 to 4 s, in each of about 2,500 a run, and the two trim DACs'
+  decoders are 628 of the 1,512 transistors that each iteration evaluates (design notes, Benches).
 - 32 and 35: done in the trim. With both codes held, trim_coverage reads 6.08 degrees at tt, 0.69 at
   ff_cold and 22.0 at ss_hot and ss_cold, and phase_sigma 28.2 degrees over 30 samples; the sp bench's
   own phase at V_VAR 0.6 V at tt, 78.72 degrees, equals the trim's held-code phase. The 6.7 degree

@@ -54,12 +54,13 @@ supplies, then holds both codes at its corner's supply and temperature. The trim
 code, then the gain code, then searches the phase code once more with the gain code held, all in
 one ngspice process, and the residual and the trimmed phase are read with both held codes. No bench
 reads a file that another bench or run wrote. The macro's signoff run is the long part of CI.
-`.ci/run` on a clean clone at commit 305feab took 34.6 minutes on 8 cores in run C (below) and
-36.6 minutes in run D, against the 30 minutes asked of it; the macro's signoff run alone took 40.5
-minutes in run B, on a machine with other work on it. Every point of a trim costs one operating
-point of 2 to 4 s, and the 30 mismatch samples of the trim bench with their full phase sweeps, the
-12 ring runs and the tone transients take most of the time. The item stays open in
-`signoff/pending` (ci_length); no bench run took over 15 minutes.
+`.ci/run` on a clean clone took 33.0 minutes on 8 cores at commit c5d5565 (run G, below) and
+34.2 minutes at commit dcb26da (run H), against the 30 minutes asked of it; at commit 305feab it had
+taken 34.6 and 36.6 minutes (runs C and D). Every point of a trim costs one operating point of 3 to
+4 s of gmin stepping, and the 30 mismatch samples of the trim bench with their full phase sweeps,
+the 12 ring runs and the tone transients take most of the time. The item stays open in
+`signoff/pending` (ci_length), after the three attempts in doc/design_notes.rst (section Benches);
+no bench run took over 15 minutes.
 
 The trim register takes ten bits on SDI, MSB first, the phase code and then the gain code, and
 copies both into their latches on a rising SCLK edge while SUPD is high. RST_N sets both codes to 16.
@@ -82,8 +83,11 @@ Run B is `signoff run` of signoff/comshift.toml and of signoff/core.toml at comm
 2026-12-24, in a checkout with ../shared beside it. Run P is `make p1db` at the same commit. Runs C
 and D are `.ci/run` on clean clones at commit 305feab on 2026-12-24, with an empty HOME, C with
 ../shared beside the clone and D with nothing beside it; both ended SIGNOFF OPEN for the macro and
-SIGNOFF PASS for the core, and the macro's figures of runs C and D equal run B's in every row. Every figure below is from run B
-unless the Run column names another.
+SIGNOFF PASS for the core, and the macro's figures of runs C and D equal run B's in every row.
+Runs G and H are `.ci/run` on clean clones in the same way, G at commit c5d5565 with ../shared
+beside the clone and H at commit dcb26da with nothing beside it. The kicks run at 20 ps there
+instead of 10 ps, which moved the two kick rows (G and H in the Run column); every other figure of
+runs G and H equals run B's. Every figure below is from run B unless the Run column names another.
 
 | Figure | Typical | Worst corner | Limit | Status | Run |
 |---|---|---|---|---|---|
@@ -101,8 +105,8 @@ unless the Run column names another.
 | Output phase span in the whole-circuit transient (E) | 148.0 deg | 3.82 deg (ss_hot) | at least 90 deg | unmet at ss_hot, ss_cold | B, tran |
 | Closed-loop Re(Y) at x, least (E) | 0.688 mS | 0.211 mS (ff_cold) | project row, above 0 | met | B, ai_load |
 | Closed-loop Re(Y) at y, least (E) | -0.181 mS | -0.351 mS (ff_cold) | project row, above 0 | unmet | B, ai_load |
-| Gyrator ring-down, late over early window (E) | 0.0102 | 0.158 (ff_cold) | at most 0.5 | met | B, ai |
-| Ringing after a kick (E) | 0.00064 mV | 0.482 mV (ff_cold) | at most 1 mV | met | B, ring |
+| Gyrator ring-down, late over early window (E) | 0.0108 | 0.162 (ff_cold) | at most 0.5 | met | G and H, ai |
+| Ringing after a kick (E) | 0.00064 mV | 0.528 mV (ff_cold) | at most 1 mV | met | G and H, ring |
 | Start-up after supply ramps (E) | 433 ns | 748 ns (ss_cold) | at most 1000 ns | met | B, ring |
 | Distance from the healthy operating point after ramps (E) | 3.5e-6 % | 5.4e-6 % (ff_cold) | project row, 2 % | met | B, ring |
 | Largest thin-oxide voltage during ramps (E) | 1.305 V | 1.345 V (ss_cold) | at most 1.32 V | unmet at ss_cold | B, ring |
