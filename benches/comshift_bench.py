@@ -458,8 +458,8 @@ def run_ai(bench):
 def run_ai_load(bench):
     """Least Re(Y) at x and at y, 0.5 to 10 GHz, phase and gain codes 0 and 31, V_VAR 0, 0.6, 1.2 V.
 
-    Each case is one operating point and two AC sweeps, injecting at x and then at y. The two phase
-    codes run side by side, one ngspice process each, so the bench, the last of a signoff run, holds
+    Each case is two AC sweeps, injecting at x and then at y, and each sweep takes its own operating
+    point; only the reset between them is saved. The two phase codes run side by side, one ngspice process each, so the bench, the last of a signoff run, holds
     its end for half as long. KLU: at ss_cold with phase code 0 and gain code 31 the Sparse solver
     failed gmin, source and transient stepping to the operating point (NaN at the circulator).
     """

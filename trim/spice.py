@@ -13,8 +13,10 @@ DONE = "comshift deck done"
 # dynamic gmin stepping. A gmin factor of 1.5 in place of 10 took 245 to 490 Newton iterations
 # instead of 577 to 809 at phase codes 0, 4, 8, 24 and 31 (tt, extracted core); 1.2, 1.3, 1.7, 2
 # and 3 took more than 1.5. noopiter starts gmin stepping at once, without the direct Newton
-# attempt that fails: 490 iterations instead of 591 for phase codes 0, 19 and 31 at gain code 31,
-# with the same phase and level to every printed digit. A gshunt, which would shorten the stepping,
+# attempt that fails: 490 iterations instead of 591 for phase codes 0, 19 and 31 at gain code 31
+# with a reset before each point, with the same phase and level to every printed digit. In a trim,
+# where alter sets the codes with no reset, eight points took 2,587 iterations instead of 2,813 and
+# the same 28 s. A gshunt, which would shorten the stepping,
 # moves the answer: 1e-9 S moved the phase at code 19 by 2.5 degrees and 1e-10 S by 0.25.
 OP_OPTIONS = ".option gminfactor=1.5 noopiter"
 # KLU solves these decks about 30% faster than the default sparse solver, with the same result.

@@ -59,7 +59,7 @@ reads a file that another bench or run wrote. The macro's signoff run is the lon
 taken 34.6 and 36.6 minutes (runs C and D). Every point of a trim costs one operating point of 3 to
 4 s of gmin stepping, and the 30 mismatch samples of the trim bench with their full phase sweeps,
 the 12 ring runs and the tone transients take most of the time. The item stays open in
-`signoff/pending` (ci_length), after the three attempts in doc/design_notes.rst (section Benches);
+`signoff/pending` (ci_length), after the three attempts in the design notes (section Benches);
 no bench run took over 15 minutes.
 
 The trim register takes ten bits on SDI, MSB first, the phase code and then the gain code, and
