@@ -1,6 +1,7 @@
 * ai_ota: one OTA at the code 16 tail, loaded as in the gyrator
 * The tail reference is the replica stack of active_inductor, at the typical vcm from the bias block.
-.param itail=35u vcmlevel=0.75
+* 49 uA gives the 0.88 mA tail that dac_codes reads at phase code 16 (tt), and vcm is its 0.77 V.
+.param itail=49u vcmlevel=0.77
 
 vdd vdd 0 {vdd}
 vddg vddg 0 {vdd}

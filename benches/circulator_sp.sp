@@ -65,6 +65,11 @@ meas sp s13_worst_db max s13db
 meas sp s11_worst_db max s11db from=2.4e9 to=2.48e9
 meas sp s21_min_db min s21db from=2.4e9 to=2.48e9
 meas sp s32_min_db min s32db from=2.4e9 to=2.48e9
+
+* the 80 MHz grid above has only 2.44 GHz inside the band, so the band edges get a sweep of their own
+sp lin 9 2.40G 2.48G
+let s11band = db(S_1_1)
+meas sp s11_band_db max s11band
 .endc
 
 .end

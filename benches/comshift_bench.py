@@ -63,6 +63,12 @@ AI_GAINS = [31]
 # Phase and gain codes of the admittance bench, both ends of each DAC, and its two nodes
 ADMITTANCE_CODES = [0, 31]
 ADMITTANCE_NODES = ["x", "y"]
+# Load pole over every phase code, port 2 open, at one gain code and V_VAR point
+POLE_GAIN = 16
+POLE_VVAR = 0.6
+# Inductor alone: inductance at 0.3 GHz, reactance at 2.44 GHz, |Z| peak from 1 to 40 GHz
+INDUCTOR_LOW = 0.3e9
+INDUCTOR_SWEEP = (1e9, 40e9)
 # The sp sweep and the trim's last step read the same point in two decks of one draw.
 HELD_PHASE_TOLERANCE = 0.05
 
@@ -173,6 +179,7 @@ def run_sp(bench):
     emit("held_code", held.code)
     emit("held_gain", held.gain)
     load_at_held_codes(bench, held)
+    inductor_at_held_codes(bench, held)
 
 
 def load_at_held_codes(bench, held):
@@ -193,9 +200,37 @@ def load_at_held_codes(bench, held):
         tag = str(vvar).replace(".", "")
         emit(f"load_r_vvar{tag}_ohm", middle[1])
         emit(f"load_x_vvar{tag}_ohm", middle[2])
+        emit("load_r_ohm", middle[1])
     rows = measure.read_columns(bench.folder / "load_x.dat", 3)
-    emit("x_resonance_ghz", measure.first_fall_through_zero([row[0] for row in rows],
-                                                            [row[2] for row in rows]) / 1e9)
+    emit("load_pole_ghz", measure.first_fall_through_zero([row[0] for row in rows],
+                                                          [row[2] for row in rows]) / 1e9)
+
+
+def inductor_at_held_codes(bench, held):
+    """The gyrator and its gain cell alone at the held codes, x driven by a unit AC current."""
+    low, high = INDUCTOR_SWEEP
+    control = ("\n.control\nset wr_singlescale\n"
+               f"ac lin 1 {INDUCTOR_LOW:g} {INDUCTOR_LOW:g}\nwrdata inductor_low.dat real(v(x)) imag(v(x))\ndestroy all\n"
+               f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\nwrdata inductor_band.dat real(v(x)) imag(v(x))\ndestroy all\n"
+               f"ac dec 200 {low:g} {high:g}\nwrdata inductor_sweep.dat mag(v(x))\n")
+    bench.deck("inductor", "inductor_testbench.cir", control, {"code": held.code, "gain": held.gain})
+    lowest = measure.read_columns(bench.folder / "inductor_low.dat", 3)
+    band = measure.read_columns(bench.folder / "inductor_band.dat", 3)
+    if len(lowest) != 1 or len(band) != 1:
+        raise SystemExit("bench: the inductor deck wrote no single point")
+    inductance = lowest[0][2] / (2 * math.pi * INDUCTOR_LOW)
+    if inductance <= 0:
+        raise SystemExit(f"bench: the inductor is not inductive at {INDUCTOR_LOW / 1e9:g} GHz")
+    emit("inductor_l_nh", inductance * 1e9)
+    emit("inductor_x_ohm", band[0][2])
+    emit("inductor_r_ohm", band[0][1])
+    emit("inductor_ratio", band[0][2] / (2 * math.pi * FREQUENCY * inductance))
+    rows = measure.read_columns(bench.folder / "inductor_sweep.dat", 2)
+    peak = max(range(len(rows)), key=lambda index: rows[index][1])
+    if peak == len(rows) - 1:
+        # no peak inside the sweep: its top is a lower bound of the peak
+        print(f"inductor: |Z| still rising at {high / 1e9:g} GHz", file=sys.stderr)
+    emit("inductor_peak_ghz", rows[peak][0] / 1e9)
 
 
 def run_trim(bench):
@@ -482,8 +517,29 @@ def run_ai_load(bench):
                           {"code": code, "gain": 0, "vvar": 0.6, "inx": 1, "iny": 0})
         return spice.records(text, "admittance", 6)
 
-    with ThreadPoolExecutor(max_workers=len(ADMITTANCE_CODES)) as pool:
+    def poles():
+        # every phase code in one process, set by alter as the trim does
+        control = "\n.control\nset wr_singlescale\n"
+        for code in trim.CODES:
+            control += "".join(f"alter vbit{bit} dc={bench.vdd * ((code >> bit) & 1):g}\n" for bit in range(5))
+            control += f"ac lin 96 0.5e9 10e9\nwrdata pole_{code}.dat real(v(x)) imag(v(x))\ndestroy all\n"
+        bench.deck("load_poles", "load_testbench.cir", control,
+                   {"code": 0, "gain": POLE_GAIN, "vvar": POLE_VVAR, "inp2": 0, "inx": 1})
+        found = {}
+        for code in trim.CODES:
+            rows = measure.read_columns(bench.folder / f"pole_{code}.dat", 3)
+            found[code] = measure.first_fall_through_zero([row[0] for row in rows], [row[2] for row in rows])
+        return found
+
+    with ThreadPoolExecutor(max_workers=len(ADMITTANCE_CODES) + 1) as pool:
+        pending = pool.submit(poles)
         runs = list(pool.map(one, ADMITTANCE_CODES))
+        pole = pending.result()
+    for code, frequency in pole.items():
+        print(f"load pole at phase code {code}: {frequency / 1e9:.4g} GHz", file=sys.stderr)
+    least = min(pole, key=pole.get)
+    emit("load_pole_least_ghz", pole[least] / 1e9)
+    emit("load_pole_least_code", least)
     rows = [row for run in runs for row in run]
     if len(rows) != len(ADMITTANCE_NODES) * len(ADMITTANCE_CODES) ** 2 * len(LOAD_VVAR):
         raise SystemExit(f"bench: {len(rows)} admittance cases read")

@@ -31,7 +31,10 @@ xdacgain g0 g1 g2 g3 g4 idacgain vbu vdd 0 trim_dac
 xbias iref ild idac itail vcm vbu idacgain igain vdd vddhv 0 bias
 
 * the gyrator and its gain cell, and the circulator load
-xinductor x y vcm itail vdd 0 active_inductor
+* The OTAs draw all of their current from their own supply, so the tails are read there. The
+* extracted OTA renames its devices, which a probe of the tail device would need.
+xinductor x y vcm itail vddota 0 active_inductor
+vota vddota 0 {vdd}
 xgain y vcm igain vdd 0 negative_conductance
 bild ildsource 0 v = max(v(vddhv) - 0.9, 0)
 vildsense ild ildsource 0
@@ -87,8 +90,8 @@ while code < 32
   let level = b4*vddnom
   alter vbit4 dc = $&level
   op
-  let tail = (@n.xinductor.xota1.xm5.nsg13_lv_nmos[ids] + @n.xinductor.xota2.xm5.nsg13_lv_nmos[ids])/2*1e6
-  let supply = -i(vsupply)*1e6
+  let tail = -i(vota)/2*1e6
+  let supply = -(i(vsupply) + i(vota))*1e6
   let headroom = min(v(xinductor.xota1.tail), v(xinductor.xota2.tail))
   echo code $&code ota tail $&tail uA vdd $&supply uA tail vds $&headroom V
   if code = 0
