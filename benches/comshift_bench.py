@@ -213,7 +213,10 @@ def inductor_at_held_codes(bench, held):
                f"ac lin 1 {INDUCTOR_LOW:g} {INDUCTOR_LOW:g}\nwrdata inductor_low.dat real(v(x)) imag(v(x))\ndestroy all\n"
                f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\nwrdata inductor_band.dat real(v(x)) imag(v(x))\ndestroy all\n"
                f"ac dec 200 {low:g} {high:g}\nwrdata inductor_sweep.dat mag(v(x))\n")
-    bench.deck("inductor", "inductor_testbench.cir", control, {"code": held.code, "gain": held.gain})
+    # Sparse, not KLU: at ss_cold with both codes at 31 the KLU operating point of this deck failed
+    # (trouble at itail), where Sparse converges and gives the other corners' figures to four digits.
+    bench.deck("inductor", "inductor_testbench.cir", control, {"code": held.code, "gain": held.gain},
+               options=spice.OP_OPTIONS)
     lowest = measure.read_columns(bench.folder / "inductor_low.dat", 3)
     band = measure.read_columns(bench.folder / "inductor_band.dat", 3)
     if len(lowest) != 1 or len(band) != 1:

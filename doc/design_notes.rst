@@ -38,6 +38,33 @@ step at most, and the best all-corner S22 of -19.6 dB cost the worst pass 7.7 dB
 a branch, from the power left, bought 0.1 dB a pass. The circulator was left as it is, so port 2
 stays at -14.2 to -15.7 dB over the corners against the -20 dB of the plan.
 
+**The circulator's own S11 stops near -8 dB at the slow corners.** The extracted circulator alone
+reads -8.2 dB at tt, -7.4 at ss_hot, -9.2 at ff_cold and -7.9 at ss_cold at 2.44 GHz
+(``circulator_sp``), against the project row's -9 dB. Port 1 looks like about 10 mS in parallel with
+0.59 pF at ss_hot, and most of that capacitance is the M1 gate and the M2 drain. Three attempts were
+recorded, each drawn or run on the extracted circulator:
+
+1. RF1 from 280 to 225 ohm (more conductance at port 1), CF1 from 0.71 to 0.77 pF to move the 1 to 3
+   null back, RF2 from 68 to 66 ohm: -8.75, -7.95, -9.75 and -8.43 dB at tt, ss_hot, ff_cold and
+   ss_cold.
+2. The same with CF2's and CF3's bottom plates turned onto the drains, drawn, DRC and LVS clean:
+   -8.71, -7.90, -9.71 and -8.39 dB, with S21 and S32 within 0.15 dB of before and S13 at most
+   -10.56 dB. Port 1's capacitance to VSS fell from 137 to 88.5 fF and S11 moved by 0.05 dB, because
+   the 10 pF blocks (6.5 ohm) make drain2, port1 and rfin one node at RF. The same held when 62 fF a
+   plate was moved by hand in the extracted netlist.
+3. RF1 at 200 ohm with CF1 at 0.80 pF, in the extracted netlist only: -8.96 dB at tt and -8.14 at
+   ss_hot, with S31 of the circulator at -25.3 dB at tt and -24.2 at ff_cold.
+
+A search of about 160 points over RF1 to RF3, CF1 to CF3, Cb1 and RS, holding the passes within
+0.15 dB, S13 at -10.5 dB and the circulator's S31 at -25.3 dB, found no better than -8.08 dB at
+ss_hot. Lowering RF2 and RF3 to about 0.6 of their values reaches -9.4 dB but costs 9 dB of S31 and
+3 to 4 dB of S12 and S23, which weakens the circulator. The second attempt was then run in the
+macro, and the admittance deck at ss_cold found no operating point (trouble at the M3 load's gate
+filter), where the present circulator converges. The circulator stays as it is, the row
+circulator_s11 stays pending, and the drawn second attempt is kept on the branch circulator-s11.
+Closing the last decibel needs more gm at port 1, that is more current, or an inductive match, and
+the kit has no inductor model.
+
 Gain cell and S31
 -----------------
 
@@ -187,6 +214,175 @@ runs its tone at -40 dBm, 8 dB below compression.
 
 **The first P1dB sweep started inside compression.** It took its small-signal gain at -30 dBm,
 which is already compressed, and read -27.3 dBm. The sweep now starts at -50 dBm.
+
+Load pole
+---------
+
+The drawn core's load had its pole (the parallel resonance at x, port 2 open) at 3.14 GHz at tt at
+the held code and 2.44 GHz at phase code 0 (``sp`` and ``ai_load`` at tt, commit 241e3b5). The
+inductor alone at the held code read 3.10 nH at 0.3 GHz, a reactance at 2.44 GHz of 3.3 times wL and
+its |Z| peak at 4.27 GHz (``sp`` inductor deck, same run). The redesign aims at a flat inductor
+(reactance within 1.3 times wL, peak at or above 6.5 GHz) and a varactor network with little
+junction at x, so that the pole sits at or above 3.8 GHz at the held code and 2.8 GHz at every code.
+
+**Varactor network for an 80 ohm inductor.** The network has no fixed capacitor across the pairs,
+and the pairs are wider and longer (104, 210 and 310 um at l = 0.6 um), so they alone carry the
+swing. Shorter channels did not reach a series ratio of 2.5, and 0.75 um put 10 to 15 ohm of channel
+resistance in series in the kit's RF mode. The centres take 0.86, 0.54 and 0.405 of V_VAR from one
+divider, so no centre sits on the whole of V_VAR. The 9.6 pF blocks are 3.9 to 4.4 times the network
+at 1.2 V and turn their bottom plates to outa and outb. Schematic figures of the network alone
+(V_VAR 0, 0.6 and 1.2 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cs (pF)
+     - Ratio
+     - C at x, p2 open (fF)
+     - a
+     - Oxide peak, 0.75 V step at x (V)
+   * - tt
+     - 0.617, 0.898, 1.528
+     - 2.48
+     - 209
+     - 0.232
+     - 1.215
+   * - ss_hot
+     - 0.625, 0.894, 1.509
+     - 2.41
+     - 226
+     - 0.253
+     - 1.227
+   * - ff_cold
+     - 0.610, 0.915, 1.543
+     - 2.53
+     - 191
+     - 0.209
+     - 1.199
+   * - ss_cold
+     - 0.612, 0.767, 1.496
+     - 2.44
+     - 220
+     - 0.287
+     - 1.250
+
+Here a is the capacitance at x with port 2 open over Cs at 0.6 V. The well estimates on the centres
+are 53, 81 and 105 fF, from the drawn wells (area, perimeter and corner terms of the kit's n-well to
+substrate diode). The plates are not in these figures: the extracted cell adds 21.5 fF on x and
+62 fF of Cc2's bottom plate on outb.
+
+**The phase law stays steeper than 2 in the middle.** Three sets of taps (0.79/0.53/0.39,
+0.84/0.525/0.396, 0.86/0.54/0.405) gave a largest Cs step of 1.95 to 1.96 times the mean, but 2.39 to
+2.46 for the phase pi - 2 atan(X/Z0), and a fourth (0.86/0.56/0.42) took the Cs ratio itself to 2.02.
+With every tap below 1 and a pMOS threshold near 0.37 V nothing tunes below V_VAR 0.3 V, so the
+swing from 0.3 to 0.6 V lands near X = 0, where the phase is steepest. A DC offset on the centres
+would need a reference port on the cell. Open, with phase_slope_ratio on the pending list.
+
+**The kit's RF mode puts 4.6 to 10.8 ohm in series.** The default quasi-static model has no channel
+loss, so the network's series R reads 0.3 to 1.8 ohm (the rhigh resistors alone). A copy in RF mode,
+built from single-finger cells, gave 4.6 to 10.8 ohm at tt and about 91 degrees of range in place of
+128. The macro keeps the default model like every other block, and this loss is not in its figures.
+
+The network is drawn (DRC and LVS clean, 198.8 by 81.7 um) and kept with its schematic on the branch
+load-pole-varactor. It is sized for an inductor of about 80 ohm at 2.44 GHz, so with today's inductor
+(146 to 169 ohm at the held codes) it would leave X near +75 ohm at V_VAR 0.6 V and little range. It
+goes into the macro with the flat inductor.
+
+**Attempt 1 at the inductor: the OTA without a mirror pole gives too large an inductance.** A pair of 32 um at 0.13 um on a
+144 um tail with a pMOS current-source load lags 3 to 4 degrees at 2.44 GHz at every corner (against
+17.3 for the five-transistor OTA), but its non-inverting transconductance is half the pair's gm,
+about 2.1 mS at 1 mA. Coupling inn onto the load's gate through 400 fF gives the inverting path the
+pMOS gm too (about 7 mS), and the inductor alone then read 8.5 nH, 92 ohm at 2.44 GHz and a peak at
+7.6 GHz at tt, phase code 16. Its loss was +44 ohm at gain code 16, because the OTA's gain at
+0.13 um is only about 9 dB, and the gain cell moved it by 11 ohm over its codes. At ss_hot L rose
+to 13.4 nH and R to +124 ohm, because the constant-gm reference and the vcm replica still copied
+the old pair's density of 8 uA/um against the new 20 uA/um. A small pMOS mirror gave the right
+inductance (4.0 to 4.8 mS) but lagged 9.2 to 11.9 degrees at tt and left the pair out of saturation
+at ss_hot. All of this is on the schematic, inductor alone.
+
+**Attempt 2: inside 2.6 mA the inductance and the loss grow.** The first attempt's tails drew 3.14 mA
+at code 16, over the 2.6 mA budget. Split into its parts at tt (C_Y 150 fF, C_X 79 fF, G1G2
+25 uS^2, g_Y 0.62 mS with the gain cell, g_X 1.03 mS at 2.44 GHz), the gyrator shows that the gain
+cell adds about 50 fF to C_Y and that g_X alone is about 10 ohm of R. The reference and the vcm
+replica were moved to the new density (xref1 0.5 um, xref2 2 um, a 36 um degeneration rppd, xvcmin
+0.5 um) and the tails cut to 30 units. A 60 ohm rppd between the diode and xm1's drain gave xm4
+40 mV more gate drive and took the x to y offset from 54 to 0.5 mV. The best version drew 2.36 mA and
+lagged 0.4 to 2.6 degrees, but read 11.6 nH and 120 ohm at tt, L +46% at ss_hot, +32% at ss_cold
+and -13% at ff_cold, a peak of 5.0 GHz at ss_hot, R of +61 to +75 ohm at tt over the gain code and
++178 ohm at ss_hot, OTA2's output pMOS in triode at ss_hot and its tail at 0.142 V at ss_cold. C_Y
+and C_X fall by about 30% from 0.3 to 2.44 GHz, so the band reactance is 0.6 to 0.8 times w L(0.3 GHz).
+The cause is suspected in the weakly held vcm and itail nodes and was not isolated. Two tries with
+an rppd level shift in the diode (a 48 um pair, then 24 um loads) made d1 a high-impedance node and
+took L to 18.5 and 19.9 nH.
+
+**Attempt 3: firm bias nodes flatten the inductor, but the slow corners run out of headroom.** The
+fall of C_Y and C_X with frequency came from three weakly held nodes, vcm, itail and the gain cell's
+igain: with all three held by ideal capacitors C_Y stayed at 156 fF and C_X at 85 fF from 0.3 to
+2.44 GHz, and g_Y fell from 0.58 to -0.05 mS. Kit capacitors inside the blocks (about 10 pF on vcm,
+2 pF on itail and on igain) took R at tt from +68 to +31 ohm and the ratio from 0.67 to 1.05.
+Swapping the inputs (OTA1 senses x on inn, OTA2 senses y on inp) moves the coupled pMOS gate from y
+to x, which lowers C_Y from 144 to 126 fF and raises C_X from 94 to 106 fF. The best version, with a
+stronger gain cell and 2.55 mA of tails, read at phase code 16:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - L at 0.3 GHz
+     - X at 2.44 GHz
+     - Ratio
+     - Peak
+     - R, gain codes 0, 16, 31
+   * - tt
+     - 7.22 nH
+     - 122 ohm
+     - 1.10
+     - 6.04 GHz
+     - +18.4, +5.4, -6.3 ohm
+   * - ss_hot
+     - 10.83 nH
+     - 165 ohm
+     - 0.99
+     - 4.79 GHz
+     - +133, +125, +123 ohm
+   * - ff_cold
+     - 5.99 nH
+     - 96 ohm
+     - 1.05
+     - 6.62 GHz
+     - +6.2, -5.8, -17.7 ohm
+   * - ss_cold
+     - 9.58 nH
+     - 171 ohm
+     - 1.16
+     - 5.26 GHz
+     - +56.5, +41.5, +26.7 ohm
+
+OTA1's output pMOS is in triode at ss_hot (-86 mV of margin at phase code 31) and the operating
+point at ss_cold and code 31 did not converge. Fourteen variants at tt (longer pMOS loads, other
+tail splits and pair widths, half and double gain cells, no coupling capacitor) found no G1G2 above
+21.9 uS^2 at 2.55 mA. A lower vcm at ss_hot (0.755 V) saved the pMOS but put the tails in triode.
+
+**Analysis: the flat inductor does not fit 2.6 mA and 1.08 V with plain differential-pair OTAs.**
+The three attempts agree on four limits.
+
+- L = C_Y/(G1 G2) is about 144 fF over 21.9 uS^2 at 2.55 mA, 6.6 nH in the band. The 75 to 95 ohm
+  that the network expects needs about 5 nH, 25% more G1G2 at the same current; the reactance falls
+  roughly as I^-0.93, so about 3.3 mA of tails.
+- With L at code 0 1.47 times L at code 16, a peak at 6.5 GHz at code 0 leaves C_X about 81 fF
+  for a 5 nH inductor, and C_X is 85 fF with the plain wiring and 106 fF with the swap.
+- At 1.08 V the stack of tail (0.15 V), nMOS VGS (about 0.66 V at ss_hot) and pMOS saturation
+  (about 0.27 V) uses the whole supply, and G1G2 falls by 39% at ss_hot and 27% at ss_cold. That is
+  the +50% and +33% of L.
+- g_X |Z|^2 is about 9 ohm and the lead of G1G2 (x to y overlap with G1 unlike G2) adds about 8 ohm,
+  so g_Y must be about -0.25 mS net, and the gain cell costs about 5.5 fF of C_Y for each 0.1 mS.
+
+Any way on needs a larger current budget, a shorter stack than pair, load and tail at 1.08 V, or
+looser drift and peak targets. The OTA, the inductor and the gain cell stay as they are, and their
+rows (ota_excess_phase, inductor_flatness, inductor_peak, load_pole, load_pole_least,
+load_resistance) stay pending with the drawn core's figures. The third attempt's circuits are kept
+on the branch load-pole-inductor.
 
 Trim DAC and bias
 -----------------
@@ -437,11 +633,9 @@ and spice3 gmin stepping in the first attempt). The 30 trim samples need their f
 trim_step, and every one of the 56 other bench runs trims its own circuit, about 2,500 operating
 points in a run. Each Newton iteration evaluates every transistor of the macro, 1,512 of them, and
 628 of those are the static CMOS decoders of the two trim DACs (314 of each DAC's 414 transistors),
-which hold still at every operating point. Decoding the codes in the trim register instead, so that
-each DAC keeps its 31 switched sinks, would take about 42% of the transistors out of every iteration; the
-share of the iteration time that they take was not measured. That is a change of the circuit, and
-it waits for the DAC's next revision; until then the item stays open in signoff/pending
-(ci_length).
+which hold still at every operating point. They turned out not to set the time: a binary gain DAC
+without a decoder shortened an iteration by 12% and needed more iterations (below). The item stays
+open in signoff/pending (ci_length).
 
 **make sp stopped on a fresh clone.** The sp bench simulates the drawn cells from build/gds, and
 ``make sp`` built only the trim register, so a new clone stopped with "there is no file
@@ -452,6 +646,14 @@ the deck, d_cosim's file name among it, so the tone decks' absolute path to buil
 named a folder that did not exist when the clone lay under /tmp/cc/C, and ``make test`` failed in
 the test that the logic testbench shares the draw (first clean-clone ``.ci/run`` at commit 9d7cf35).
 The benches now copy the image into each run folder and name the copy there, in lowercase.
+
+**A binary gain DAC did not shorten the operating points.** The gain DAC need not be graded, so a
+plain binary one (68 transistors against trim_dac's 414, no thermometer decoder) was tried in its
+place, to see whether the decoders set the cost of a Newton iteration. Nine phase codes from 0 to 31
+set by alter in one process (tt, extracted core at commit 241e3b5) took 3,881 iterations and 32.4 s
+against 3,027 and 28.7 s with trim_dac: 12% less time an iteration, but more iterations of gmin
+stepping. It was dropped, and with it the idea that moving the decoders into the trim register
+would bring CI under 30 minutes.
 
 Layout
 ------

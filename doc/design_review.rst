@@ -361,8 +361,8 @@ Where findings 23 to 35 stand in run B of the README:
   the macro's signoff run took 40.5 minutes in run B, and ``.ci/run`` on clean clones 34.6 and 36.6
   minutes (runs C and D), then 33.0 and 34.2 minutes after the second and third attempts
   (runs G and H), above 30 (open item ci_length). The operating point is the floor: about 350 Newton
-  iterations of gmin stepping, 3 to 4 s, in each of about 2,500 a run, and the two trim DACs'
-  decoders are 628 of the 1,512 transistors that each iteration evaluates (design notes, Benches).
+  iterations of gmin stepping, 3 to 4 s, in each of about 2,500 a run; a gain DAC without its
+  decoder saved 12% an iteration and took more iterations (design notes, Benches).
 - 32 and 35: done in the trim. With both codes held, trim_coverage reads 6.08 degrees at tt, 0.69 at
   ff_cold and 22.0 at ss_hot and ss_cold, and phase_sigma 28.2 degrees over 30 samples; the sp bench's
   own phase at V_VAR 0.6 V at tt, 78.72 degrees, equals the trim's held-code phase. The 6.7 degree
