@@ -367,5 +367,24 @@ Where findings 23 to 35 stand in run B of the README:
   ff_cold and 22.0 at ss_hot and ss_cold, and phase_sigma 28.2 degrees over 30 samples; the sp bench's
   own phase at V_VAR 0.6 V at tt, 78.72 degrees, equals the trim's held-code phase. The 6.7 degree
   step budget waits for the load.
-- 23, 24, 27 to 31, 33 and 34: open; they are the load's redesign and the model's split.
+
+Run J of the README, a clean-clone ``.ci/run`` after the load's redesign was tried, prints the rows
+that the findings ask for at every corner:
+
+- 23, 30 and 33: open after three recorded attempts (design notes, section Load pole). One OTA lags
+  15.8 degrees at 2.44 GHz at tt and 17.6 at ss_hot (ai_ota); the inductor alone at the held codes
+  reads 3.30 times wL and peaks at 4.27 GHz at tt (sp); the load pole is 3.14 GHz at tt and 2.77 at
+  ss_cold at the held codes (sp) and 1.83 GHz at phase code 0 at ss_cold (ai_load). The attempts took
+  the lag to 0.4 to 4 degrees but showed that a flat 5 nH inductor does not fit 2.6 mA of tails at
+  1.08 V with plain differential-pair OTAs on this kit.
+- 24: s31 stays printed and unmet. R at the held codes prints at every corner (load_resistance):
+  +11.1 to +15.5 ohm at tt, up to +168.6 ohm at ss_hot and down to -15.7 ohm at ff_cold.
+- 28: open after three recorded attempts. The circulator alone reads -8.14 dB at tt and -7.37 at
+  ss_hot from 2.40 to 2.48 GHz (circulator_sp); turning the bottom plates away from the ports moved
+  it by 0.05 dB, and the best attempt, 0.5 dB lower, left the admittance deck at ss_cold without an
+  operating point.
+- 29 and 31: open. A varactor network without a fixed capacitor, with taps below V_VAR and 9.6 pF
+  blocks, is drawn but waits for the flat inductor it is sized for; the macro's oxide still reaches
+  1.345 V at ss_cold (ring).
+- 27 and 34: open; they are the model's split.
 

@@ -54,9 +54,9 @@ supplies, then holds both codes at its corner's supply and temperature. The trim
 code, then the gain code, then searches the phase code once more with the gain code held, all in
 one ngspice process, and the residual and the trimmed phase are read with both held codes. No bench
 reads a file that another bench or run wrote. The macro's signoff run is the long part of CI.
-`.ci/run` on a clean clone took 33.0 minutes on 8 cores at commit c5d5565 (run G, below) and
-34.2 minutes at commit dcb26da (run H), against the 30 minutes asked of it; at commit 305feab it had
-taken 34.6 and 36.6 minutes (runs C and D). Every point of a trim costs one operating point of 3 to
+`.ci/run` on a clean clone took 36.5 minutes on 8 cores at commit d001c8a (run J, below), with the
+load-pole benches added, against the 30 minutes asked of it; it had taken 33.0 and 34.2 minutes at
+commits c5d5565 and dcb26da (runs G and H) and 34.6 and 36.6 minutes at commit 305feab (runs C and D). Every point of a trim costs one operating point of 3 to
 4 s of gmin stepping, and the 30 mismatch samples of the trim bench with their full phase sweeps,
 the 12 ring runs and the tone transients take most of the time. The item stays open in
 `signoff/pending` (ci_length), after the three attempts in the design notes (section Benches);
@@ -79,6 +79,17 @@ ss die trims to the end of the phase DAC at 27 C, and at 1.08 V its loss climbs 
 S31 stays below its window at tt and at the slow corners, because the gain cell that is stable at ff_cold with its code at the top cannot bring R below zero at tt. Every
 unmet row stands in `signoff/pending` with its figure.
 
+One cause lies under the slow corners and the trim rows: the OTAs lag by 14 to 18 degrees at
+2.44 GHz, so the inductor alone reads 3.3 times its low-frequency reactance, and the load's pole
+(port 2 open) sits at 2.8 to 3.1 GHz at the held codes and down to 1.8 GHz at phase code 0. Three
+recorded attempts at a flat inductor, all on the schematic, removed the lag but found that a 5 nH
+inductor with a peak above 6.5 GHz does not fit 2.6 mA of tails at 1.08 V with plain
+differential-pair OTAs on this kit (design notes, section Load pole). The OTA, the inductor and the
+gain cell therefore stay as drawn. A varactor network for the flat inductor, without a fixed
+capacitor and with its blocks' bottom plates away from x, is drawn and kept on the branch
+load-pole-varactor, and the circulator whose S11 came 0.5 dB lower, on the branch circulator-s11,
+because in the macro it left the admittance deck at ss_cold without an operating point.
+
 Run B is `signoff run` of signoff/comshift.toml and of signoff/core.toml at commit 52adc11 on
 2026-12-24, in a checkout with ../shared beside it. Run P is `make p1db` at the same commit. Runs C
 and D are `.ci/run` on clean clones at commit 305feab on 2026-12-24, with an empty HOME, C with
@@ -87,7 +98,13 @@ SIGNOFF PASS for the core, and the macro's figures of runs C and D equal run B's
 Runs G and H are `.ci/run` on clean clones in the same way, G at commit c5d5565 with ../shared
 beside the clone and H at commit dcb26da with nothing beside it. The kicks run at 20 ps there
 instead of 10 ps, which moved the two kick rows (G and H in the Run column); every other figure of
-runs G and H equals run B's. Every figure below is from run B unless the Run column names another.
+runs G and H equals run B's. Run I is `signoff run` of signoff/comshift.toml at commit e73c597,
+which added the load-pole benches; there the inductor deck's operating point failed at ss_cold
+under KLU, and the deck now runs on Sparse. Run J is `.ci/run` on a clean clone with an empty HOME
+at commit d001c8a, with ../shared beside the clone: exit 0, comshift SIGNOFF OPEN (spec 15 of 32,
+every failure on the pending list, faults 3 of 3) and core SIGNOFF PASS. Every figure below is from
+run B unless the Run column names another; the circuit is the same in runs B to J, and run J's
+figures equal run C's in every row that both print, save the two kick rows of runs G and H.
 
 | Figure | Typical | Worst corner | Limit | Status | Run |
 |---|---|---|---|---|---|
@@ -118,6 +135,13 @@ runs G and H equals run B's. Every figure below is from run B unless the Run col
 | Failed checks of the logic bench, reset test included | 0 of 10,504 | | at most 0 | met | B, logic |
 | Worst slack of the routed trim register, slow and fast corners, 5% derate | 0.354 ns, 0.115 ns (hold) | | at least 0 | met | B, flow |
 | Routing and placement violations of the trim register | 0 | | at most 0 | met | B, flow |
+| Excess phase of one OTA's transconductance at 2.44 GHz, code 16 tail (E) | 15.8 deg | 17.6 deg (ss_hot) | project row, at most 10 deg | unmet | J, ai_ota |
+| Inductor alone at the held codes, reactance at 2.44 GHz over w L(0.3 GHz) (E) | 3.30 | 3.31 (ss_hot) | project row, at most 1.3 | unmet | J, sp |
+| Inductor alone at the held codes, \|Z\| peak (E) | 4.27 GHz | 3.85 GHz (ss_cold) | project row, at least 6.5 GHz | unmet | J, sp |
+| Load pole at the held codes, port 2 open (E) | 3.14 GHz | 2.77 GHz (ss_cold) | project row, at least 3.8 GHz | unmet | J, sp |
+| Least load pole over every phase code (E) | 2.44 GHz | 1.83 GHz (ss_cold) | project row, at least 2.8 GHz | unmet | J, ai_load |
+| Load R at 2.44 GHz at the held codes, V_VAR 0 to 1.2 V (E) | +11.1 to +15.5 ohm | +168.6 ohm (ss_hot), -15.7 ohm (ff_cold) | project row, 0 to +20 ohm | unmet at ss_hot, ff_cold, ss_cold | J, sp |
+| Circulator alone, largest S11 from 2.40 to 2.48 GHz (E) | -8.14 dB | -7.37 dB (ss_hot) | project row, at most -9 dB | unmet | J, circulator_sp |
 | Extracted circulator alone, S21 at 2.44 GHz | -5.95 dB | -6.34 dB (ss_hot) | project row, at least -8 dB | met | B, core |
 | Core area from LVS, the four drawn cells | 63,845 um2 | | reported | | B, core |
 
@@ -142,7 +166,8 @@ Block figures at typical, from run B:
 | circulator | current from 3.3 V | 10.2 mA | circulator_sp |
 | LC load at the held codes (phase 19, gain 31), extracted | R at V_VAR 0, 0.6, 1.2 V | +11.1, +13.1, +15.5 ohm | sp |
 | LC load at the held codes, extracted | X at V_VAR 0, 0.6, 1.2 V | -12.0, +29.0, +69.7 ohm | sp |
-| LC load at the held codes, extracted | self-resonance of node x | 3.14 GHz | sp |
+| LC load at the held codes, extracted | load pole, port 2 open | 3.14 GHz | sp |
+| inductor alone at the held codes, extracted | L at 0.3 GHz, X and R at 2.44 GHz | 3.10 nH, 156.7 ohm, +6.1 ohm | sp, run J |
 
 At the other corners the sp bench of run B gives R at V_VAR 0.6 V of -14.4 ohm at ff_cold (phase
 code 5), +146 ohm at ss_hot and +125 ohm at ss_cold (phase code 31), and node x resonates at 3.08,
