@@ -54,8 +54,8 @@ supplies, then holds both codes at its corner's supply and temperature. The trim
 code, then the gain code, then searches the phase code once more with the gain code held, all in
 one ngspice process, and the residual and the trimmed phase are read with both held codes. No bench
 reads a file that another bench or run wrote. The macro's signoff run is the long part of CI.
-`.ci/run` on a clean clone took 36.5 minutes on 8 cores at commit d001c8a (run J, below), with the
-load-pole benches added, against the 30 minutes asked of it; it had taken 33.0 and 34.2 minutes at
+`.ci/run` on a clean clone took 36.5 minutes on 8 cores at commit d001c8a (run J, below) and
+36.0 minutes at commit 4db7911 (run K), with the load-pole benches added, against the 30 minutes asked of it; it had taken 33.0 and 34.2 minutes at
 commits c5d5565 and dcb26da (runs G and H) and 34.6 and 36.6 minutes at commit 305feab (runs C and D). Every point of a trim costs one operating point of 3 to
 4 s of gmin stepping, and the 30 mismatch samples of the trim bench with their full phase sweeps,
 the 12 ring runs and the tone transients take most of the time. The item stays open in
@@ -103,8 +103,10 @@ which added the load-pole benches; there the inductor deck's operating point fai
 under KLU, and the deck now runs on Sparse. Run J is `.ci/run` on a clean clone with an empty HOME
 at commit d001c8a, with ../shared beside the clone: exit 0, comshift SIGNOFF OPEN (spec 15 of 32,
 every failure on the pending list, faults 3 of 3) and core SIGNOFF PASS. Every figure below is from
-run B unless the Run column names another; the circuit is the same in runs B to J, and run J's
-figures equal run C's in every row that both print, save the two kick rows of runs G and H.
+run B unless the Run column names another; the circuit is the same in runs B to K, and run J's
+figures equal run C's in every row that both print, save the two kick rows of runs G and H. Run K
+is the same at commit 4db7911 with nothing beside the clone: exit 0 after 36.0 minutes, the same
+verdicts (the lock not compared) and the same figures as run J in every row.
 
 | Figure | Typical | Worst corner | Limit | Status | Run |
 |---|---|---|---|---|---|
