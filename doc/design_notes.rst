@@ -110,7 +110,7 @@ Attempt 2 oscillated at ff_cold: S11 reached +23 dB and K -0.94, because at -40 
 drives the load's resistance below -Re(Z22), about -40 ohm. Two terms keep the row short. At the
 ends of the tuning range the load sits far from resonance, its reflection is near unity, and S31 is
 the two circulator passes alone, about -11.8 dB. And the trim reference of the first cut no longer
-put the load at resonance at V_VAR 0.6 V (|S31| -7.7 dB there, the peak of -1.15 dB at 1.2 V), so the
+put the load at resonance at V_VAR 0.6 V (\|S31\| -7.7 dB there, the peak of -1.15 dB at 1.2 V), so the
 gain step ran to code 31 at every corner.
 
 Attempt 3 band-limited the cell (split tails joined through 150 fF, so it fades below about 1 GHz)
@@ -221,7 +221,7 @@ Load pole
 The drawn core's load had its pole (the parallel resonance at x, port 2 open) at 3.14 GHz at tt at
 the held code and 2.44 GHz at phase code 0 (``sp`` and ``ai_load`` at tt, commit 241e3b5). The
 inductor alone at the held code read 3.10 nH at 0.3 GHz, a reactance at 2.44 GHz of 3.3 times wL and
-its |Z| peak at 4.27 GHz (``sp`` inductor deck, same run). The redesign aims at a flat inductor
+its \|Z\| peak at 4.27 GHz (``sp`` inductor deck, same run). The redesign aims at a flat inductor
 (reactance within 1.3 times wL, peak at or above 6.5 GHz) and a varactor network with little
 junction at x, so that the pole sits at or above 3.8 GHz at the held code and 2.8 GHz at every code.
 
@@ -375,7 +375,7 @@ The three attempts agree on four limits.
 - At 1.08 V the stack of tail (0.15 V), nMOS VGS (about 0.66 V at ss_hot) and pMOS saturation
   (about 0.27 V) uses the whole supply, and G1G2 falls by 39% at ss_hot and 27% at ss_cold. That is
   the +50% and +33% of L.
-- g_X |Z|^2 is about 9 ohm and the lead of G1G2 (x to y overlap with G1 unlike G2) adds about 8 ohm,
+- g_X \|Z\|^2 is about 9 ohm and the lead of G1G2 (x to y overlap with G1 unlike G2) adds about 8 ohm,
   so g_Y must be about -0.25 mS net, and the gain cell costs about 5.5 fF of C_Y for each 0.1 mS.
 
 Any way on needs a larger current budget, a shorter stack than pair, load and tail at 1.08 V, or
@@ -688,7 +688,7 @@ circulator alone gave S11, S22 and S33 of -8.21, -12.75 and -8.33 dB against -10
 -9.92 dB on the schematic, with S21 and S32 within 0.13 dB (``circulator_sp`` at tt).
 
 **Layout capacitance at the gyrator detuned the load.** With the first-cut OTA and varactor drawn,
-the |Z| peak at node x moved from 2.60 GHz on the schematic to 2.13 GHz with all four cells
+the \|Z\| peak at node x moved from 2.60 GHz on the schematic to 2.13 GHz with all four cells
 extracted (2.33 GHz with the OTA alone), from a scratch deck at codes 15 and 16. The held code ran
 to the end of the DAC and the range at tt fell to 3.55 degrees (``sp`` at tt, extracted). Narrower
 rails cut d1 from about 23 to 15 fF and the OTA output from about 17 to 11 fF. What remains is
@@ -763,7 +763,7 @@ of V_VAR, the channel inverts once the centre passes about 0.35 V, so C still ri
 swing is 3.4:1 (56 to 186 fF for 30 um) against 5.8:1 for the nMOS device, so the pairs grew from 30,
 15 and 65 um to 50, 25 and 100 um and Cfix shrank from 16.6 to 13.6 um a side. With the first cut's
 sizes and the full loss at x, x's self-resonance at tt moved from 2.73 to 3.68 GHz on the extracted
-core, but R at the held codes stayed at +33 ohm and |S31| at -32 to -22 dB (``sp`` at tt).
+core, but R at the held codes stayed at +33 ohm and \|S31\| at -32 to -22 dB (``sp`` at tt).
 
 **The n-well junction is in no netlist.** The kit's pMOS takes the well as its bulk and has no well
 diode, and the extraction adds none, so the centres carried nothing to VSS. From the drawn wells
@@ -777,7 +777,7 @@ deck's operating point at ss_cold, so the estimates are linear.
 **The loss at x had to come down with the junctions gone.** The AC-coupled loss at x was sized when
 the junctions detuned the load. On the extracted core with the pMOS pairs, the full loss left R at
 +33 ohm and the gain step ran to code 31 without reaching -3 dB. Cutting it to a third gave R of
--16 ohm at tt but K below 1 at ff_cold, and to half gave |delta| of 1.03 and a least Re(Y) at x of
+-16 ohm at tt but K below 1 at ff_cold, and to half gave \|delta\| of 1.03 and a least Re(Y) at x of
 -0.03 mS at ff_cold with the gain code at 31. At six tenths the sp bench gives (held codes 20/31 at tt
 and 6/31 at ff_cold):
 

@@ -269,7 +269,7 @@ read once more, by hand calculation only (findings 30 to 34). No limit was eased
        the window needs 7 to 11 dB of reflection gain, R near -0.4 Z0 held within about 3 ohm from
        -40 to 85 C.
      - fatal
-     - s31 out of reach with three recorded attempts, printed unmet. The gain code is to trim |S31|
+     - s31 out of reach with three recorded attempts, printed unmet. The gain code is to trim \|S31\|
        to a gain reference from the typical circuit with R near +5 ohm, so R stays between 0 and
        +20 ohm at every corner.
      - ``sp`` (s31, printed), ``trim`` (gain error)
