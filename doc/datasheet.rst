@@ -11,8 +11,10 @@ reflection a designed gain. Both codes are loaded through a serial trim register
 per die by the production trim.
 
 The macro does not meet its specification yet. The extracted load tunes over more than 90 degrees
-and trims to the reference at tt and ff_cold, but not at ss_hot and ss_cold, and S31 leaves its
-window at every corner. The table of characteristics lists every row with its figure, met or not.
+at tt and ff_cold, but the tuning range fails at VDD 1.08 V on slow, typical and fast dies alike.
+The trim misses its 5 degree residual at tt and on the slow die, S31 stays below its window at every
+corner, and S11 misses on the slow die and on a fast die at 85 C. The table of characteristics
+lists every row with its figure, met or not.
 
 Pins
 ----
@@ -100,21 +102,46 @@ The macro is characterised at four corners, each with both supplies moved togeth
      - -40 C
      - worst case
 
+The specification's ranges also allow a typical or fast die at VDD 1.08 V and a fast die at 85 C.
+The four corners do not hold these cases, so the table below has no figure for them, and they fail.
+At VDD 1.08 V the tuning range and the whole-circuit function fail on typical and fast dies as they
+do on the slow die, because the inductor's loss follows VDD. On a fast die at 85 C with best-case
+passives and the high supplies, S11 exceeds -7 dB from 2.40 to 2.48 GHz.
+
+**Signal level.** The phase, tuning range and trim figures are small-signal. The sp bench and the
+transistor trim read S-parameters, and the tone benches drive RFIN with -50 dBm available from
+50 ohm. At larger inputs the phase of S31 moves with the level long before the gain compresses, so
+the macro fails as a phase reference well below its 1 dB compression point of -21.8 dBm (run P),
+and a tester that trims with a larger tone keeps another code.
+
+**Power-down.** VVAR must be taken to 0 V before the supplies are removed. When both supplies fall
+fast with VVAR high, port 2 falls with VDDHV and Cc1 carries the step onto the varactor network's
+outer node, which goes below ground, so the varactor oxide sees more than the kit's 1.6 V rating
+(failing). The start-up figures below are for supplies rising in 100 ns or 2 us, in either order.
+
 Trim procedure
 --------------
 
 The trim runs once per die on the tester, at 27 C and nominal supplies, with a 2.44 GHz tone at
-RFIN and VVAR at 0.6 V.
+RFIN of -50 dBm available and VVAR at 0.6 V.
 
-1. Load GAIN = 16 and step TRIM through its codes. Keep the code whose phase of S31 is nearest the
-   reference, 84.8 degrees.
+1. Load GAIN = 16 and step TRIM. Keep the code whose phase of S31 is nearest the reference,
+   84.8 degrees.
 2. Hold that phase code and step GAIN. Keep the code whose \|S31\| is nearest -3 dB.
-3. Store both codes. They are loaded after every power-up and held over supply and temperature.
+3. Hold that gain code and step TRIM again, starting from the neighbours of the first step's code.
+   Keep the code whose phase is nearest the reference.
+4. Store both codes. They are loaded after every power-up and held over supply and temperature.
 
-``trim/production_trim.py`` runs the same procedure on transistors (ngspice) and on the
-real-number model. To save time it reads every fourth code first and then the codes within three
-of the best one. Both searches pick the same code as a full sweep while the phase is monotonic over
-four codes.
+The third step is needed because the gain step moves the phase. At tt the gain step runs to code
+31, which moves the phase at phase code 20 from 85.2 to 99.9 degrees, and the third step then keeps
+phase code 19 (run B).
+
+``trim/production_trim.py`` runs these three steps on transistors (ngspice, with S31 from an
+S-parameter analysis) and on the real-number model. To save time, the first step reads every fourth
+code and the gain step every eighth, and each then halves the interval between the best of those
+codes and a neighbour on the other side of the target. This finds the nearest code as long as the
+law is monotonic between two coarse codes. The third step reads the codes beside the first step's
+code and widens until both neighbours of the nearest code are read.
 
 Serial interface
 ----------------
@@ -148,8 +175,8 @@ Characteristics
 
 The RF and trim rows are measured on the extracted core (E): the circulator, the varactor network,
 the OTAs and the gain cell are drawn, and their capacitance-only extractions replace the schematics.
-(M) is the model.
-Every row is measured with the codes that the trim held on the same sample.
+(M) is the model. Every row is measured with the codes that the trim held on the same sample, and
+the RF rows at small signal.
 
 .. list-table::
    :header-rows: 1
@@ -160,139 +187,158 @@ Every row is measured with the codes that the trim held on the same sample.
      - Limit
      - Status
      - Bench
+     - Run
    * - Phase tuning range at 2.44 GHz, VVAR 0 to 1.2 V (E)
-     - 165.4 deg
-     - 3.9 deg (ss_hot)
+     - 150.9 deg
+     - 3.94 deg (ss_hot)
      - at least 90 deg
-     - unmet at ss_hot, ss_cold
+     - unmet at ss_hot, ss_cold, and at VDD 1.08 V on typical and fast dies
      - sp
+     - B
    * - S31 at 2.44 GHz over the tuning range (E)
-     - -18.3 to -11.4 dB
-     - -18.3 dB (tt)
+     - -18.18 to -11.26 dB
+     - -18.18 dB (tt)
      - -5 to -1 dB
-     - unmet
+     - unmet, out of reach after three recorded attempts
      - sp
+     - B
    * - Largest S11, 2.40 to 2.48 GHz (E)
-     - -7.53 dB
+     - -7.80 dB
      - -6.40 dB (ss_hot)
      - at most -7 dB
-     - unmet at ss_hot, ss_cold
+     - unmet at ss_hot, ss_cold, and on a fast die at 85 C
      - sp
+     - B
    * - Least Rollett K, 1 to 5 GHz (E)
      - 3.83
-     - 2.30 (ff_cold)
+     - 2.32 (ff_cold)
      - above 1
      - met
      - sp
+     - B
    * - Largest \|delta\|, 1 to 5 GHz (E)
      - 0.425
      - 0.456 (ss_hot)
      - below 1
      - met
      - sp
-   * - Trim residual at 27 C (E)
-     - 0.41 deg
-     - 26.3 deg (ss_hot, ss_cold)
+     - B
+   * - Trim residual at 27 C, both codes held (E)
+     - 6.08 deg
+     - 22.0 deg (ss_hot, ss_cold)
      - at most 5 deg
-     - unmet at ss_hot, ss_cold
+     - unmet at tt, ss_hot, ss_cold
      - sp
-   * - Phase sigma after trim, 30 samples (E)
-     - 29.4 deg
+     - B
+   * - Phase sigma after trim, both codes held, 30 samples (E)
+     - 28.2 deg
      -
      - at most 3 deg
      - unmet
      - trim
+     - B
    * - Phase sigma before trim, 30 samples (E)
      - 103.6 deg
      -
      - printed only
      -
      - trim
+     - B
    * - Output phase span, whole-circuit transient (E)
-     - 163.2 deg
-     - 3.84 deg (ss_hot)
+     - 148.0 deg
+     - 3.82 deg (ss_hot)
      - at least 90 deg
-     - unmet at ss_hot, ss_cold
+     - unmet at ss_hot, ss_cold, and at VDD 1.08 V on typical and fast dies
      - tran
+     - B
    * - Ringing after a kick (E)
      - 0.00064 mV
-     - 0.437 mV (ff_cold)
+     - 0.528 mV (ff_cold)
      - at most 1 mV
      - met
      - ring
-   * - Start-up after supply ramps (E)
-     - 427 ns
-     - 741 ns (ss_cold)
+     - G and H
+   * - Start-up after rising supplies (E)
+     - 433 ns
+     - 748 ns (ss_cold)
      - at most 1000 ns
      - met
      - ring
+     - B
    * - Gyrator ring-down, late over early window (E)
-     - 0.0101
-     - 0.157 (ff_cold)
+     - 0.0108
+     - 0.162 (ff_cold)
      - at most 0.5
      - met
      - ai
+     - G and H
    * - Power from both supplies (E)
      - 35.0 mW
      -
      - at most 40 mW
      - met
      - power
+     - B
    * - Model phase against transistors (M against E)
-     - 0.45 deg
+     - 0.48 deg
      -
      - at most 5 deg
      - met
      - model
+     - B
    * - Logic bench failures, reset test included
      - 0 of 10,504
      -
      - at most 0
      - met
      - logic
+     - B
    * - Worst slack of the trim register, slow and fast
      - 0.354, 0.115 ns
      -
      - at least 0
      - met
      - flow
+     - B
    * - Routing and placement violations
      - 0
      -
      - at most 0
      - met
      - flow
+     - B
    * - Input 1 dB compression (E)
-     - none up to +3 dBm
+     - -21.8 dBm
      -
-     - stretch, -10 dBm
-     - no figure
+     - stretch, at least -10 dBm
+     - unmet
      - p1db
+     - P
    * - Noise figure at 2.44 GHz (E)
-     - 31.1 dB
+     - 29.9 dB
      -
      - stretch, at most 20 dB
      - unmet
      - noise
+     - B
 
-Every figure in the table is from the run of ``.ci/run`` on a clean clone at commit 1ea5a9a on
-2026-12-23, with ../shared beside it. In that run the trim residual and the phase sigma were read
-from the phase step's table with the gain code at 16, not with both held codes. Read with both held
-codes after the whole trim, run B of the README (commit 52adc11) gives a residual of 6.08 degrees at
-tt, 0.69 at ff_cold and 22.0 at ss_hot and ss_cold, and a phase sigma of 28.2 degrees over 30
-samples. The compression bench steps the tone from -50 to +3 dBm and finds no compression inside
-that sweep, so the stretch row has no figure. The project's own rows
-(closed-loop admittance, oxide voltage, phase law, trim step) are in the README with the same run,
-and every unmet row is listed with its reason in ``signoff/pending``.
+Run B is ``signoff run`` of signoff/comshift.toml and signoff/core.toml at commit 52adc11 on
+2026-12-24. Runs G and H are ``.ci/run`` on clean clones at commits c5d5565 and dcb26da, whose
+kick benches step at 20 ps where run B stepped at 10 ps. Run P is ``make p1db`` at commit 52adc11,
+with both codes held; its small-signal gain is -13.0 dB. The circuit has not changed since run B,
+and the later clean-clone runs named in the README give the same figures in these rows. The
+project's own rows (closed-loop admittance, oxide voltage, phase law, trim step, load pole) are in
+the README with their runs, and every unmet row is listed with its reason in ``signoff/pending``.
 
 Area
 ----
 
 The four drawn cells (circulator, varactor network, OTA and gain cell) cover 63,845 um2, the sum
-of their areas from LVS in ``signoff run signoff/core.toml`` of the same run; with the OTA cell
-counted twice, as the active inductor uses two, the core comes to 64,862 um2. The circulator
-takes 51,878 um2, mostly its MIM capacitors, and the varactor network 9,246 um2. The DACs, the bias and the trim register are not drawn
-yet.
+of their areas from LVS in ``signoff run signoff/core.toml`` of run B. With the OTA cell counted
+twice, as the active inductor uses two, the core comes to 64,862 um2. The circulator takes
+51,878 um2, mostly its MIM capacitors, and the varactor network 9,246 um2. These three figures are
+from the same LVS in the clean-clone ``.ci/run`` at commit 1ea5a9a (2026-12-23), on the layout that
+run B drew. The DACs, the bias and the trim register are not drawn yet.
 
 .. image:: layout_core.png
    :width: 90%

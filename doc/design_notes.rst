@@ -65,6 +65,13 @@ circulator_s11 stays pending, and the drawn second attempt is kept on the branch
 Closing the last decibel needs more gm at port 1, that is more current, or an inductive match, and
 the kit has no inductor model.
 
+**S11 also fails on a fast die at 85 C.** No locked corner pairs fast process with 85 C, so the case
+was missing from every signoff run. With best-case passives and the high supplies, the macro's S11
+rises above -7 dB in the 2.40 to 2.48 GHz band there. We take it to be the cause above, since the
+port-1 match rests on M1's gm and gm falls with temperature on every die, but this was not run down
+further. No fix yet. The row s11 lists the case, and the fix is the one that the circulator's own
+S11 needs.
+
 Gain cell and S31
 -----------------
 
@@ -198,6 +205,14 @@ against a saturation voltage near 0.22 V. A higher VCM made it worse. Loss resis
 370 ohm at x, VCM drops from 36 to 42 um of rppd and mirrors from 15 to 60 um were tried, and none
 held R across both process and supply. This is why ss_hot and ss_cold lose range on the schematic.
 
+**The range fails at 1.08 V on every die, not only the slow one.** The locked corners move process
+and supply together, so only the slow die ever ran at VDD 1.08 V, and the lost range was put down to
+the slow die. A typical or fast die at 1.08 V loses the range and the whole-circuit function as
+well, because the loss at x follows VDD through the headroom of the OTA's output pMOS, as above. A
+mismatch sample that trims to the end of the phase DAC loses the range the same way. No fix yet. The
+rows phase_range, function and phase_sigma list the cases. A fix needs an inductor whose loss holds
+at 1.08 V, or a gain cell current that follows the OTA output branch (open item replica_bias).
+
 **The C-V step of the 0.5 um device sits low.** Reverse short-channel effect lowers its threshold,
 so nearly all the tuning happened below 0.45 V. A divider to VSS scales V_VAR by 0.46.
 
@@ -209,8 +224,15 @@ Open. The sp rows at ss_cold and ss_hot stay pending.
 **The inductor compresses early.** At -20 dBm into port 1 the series LC lifts node X to 130 mV
 peak to peak and node Y to 300 mV, which drives the OTA pairs far past their linear range. The
 transient phases then sat up to 200 degrees away from the S-parameter sweep, and the compression
-point is -31.8 dBm (``p1db``, tt) against the stretch target of -10 dBm. Open. The tran bench now
-runs its tone at -40 dBm, 8 dB below compression.
+point is -31.8 dBm (``p1db``, tt) against the stretch target of -10 dBm. Open. The tone benches
+run at -50 dBm available.
+
+**The phase moves with the input level long before the gain compresses.** The phase of S31 drifts
+with the tone level far below the 1 dB compression point while \|S31\| hardly changes, so a tester
+that trims with a larger tone than the benches keeps another code. We take the cause to be the swing
+at x and y above, which moves the OTAs' operating point and so L, but this was not run down further.
+No circuit fix yet. The datasheet states that the phase, range and trim figures are small-signal and
+gives -50 dBm available as the level of the trim tone.
 
 **The first P1dB sweep started inside compression.** It took its small-signal gain at -30 dBm,
 which is already compressed, and read -27.3 dBm. The sweep now starts at -50 dBm.
@@ -441,6 +463,18 @@ the run, and the operating point is taken with both codes at 0. In the 3 ps run 
 V_VAR 1.2 V was still moving by 0.4 degree every 50 ns at the end, so the figures sit a degree or two
 short of the sweep. It does not touch the function rows, which need 90 degrees of span, and it was
 left as it is.
+
+**The transient span folds above 180 degrees.** The tran bench reads the phase at V_VAR 0 and 1.2 V
+only, so a span above 180 degrees prints as 360 degrees less the span. In run B of the README it
+printed 166.3 degrees at ff_cold, where the sp sweep of the same run spans 193.9. The function row's
+verdict stays right for spans up to 270 degrees. The pending row function says how its ff_cold
+figure reads. A third tone transient at 0.6 V would unfold it, at the cost of one more run a corner.
+
+**Falling supplies overstress the varactor oxide.** The ring bench ramps the supplies up only, so
+oxide_voltage is a figure for rising supplies. When both rails fall fast with VVAR high, port 2
+falls with VDDHV and Cc1 carries the step onto the varactor network's outer node, which goes below
+ground, and the oxide sees more than the kit's 1.6 V rating. No circuit fix yet. The datasheet asks
+for VVAR at 0 V before the supplies are removed, and the pending row oxide_voltage lists the case.
 
 **CI ran past its two hours.** The whole signoff run of the macro did not finish within CI's
 120 minutes. Four causes added up, each fixed in the benches without touching the circuit.

@@ -351,6 +351,12 @@ read once more, by hand calculation only (findings 30 to 34). No limit was eased
      - Done. Both are read with both held codes after the whole trim, and the sp bench fails if its
        own sweep at 0.6 V and 27 C differs from the trim's held-code phase by more than 0.05 degree.
      - ``sp`` (trim_coverage), ``trim`` (phase_sigma), trim tests of the residual
+   * - 36
+     - No corner puts a typical or fast die at 1.08 V, or a fast die at 85 C, where the range, the
+       function and S11 fail.
+     - serious
+     - Open. Listed under phase_range, function and s11 in ``signoff/pending``.
+     - none in CI
 
 Where findings 23 to 35 stand in run B of the README:
 

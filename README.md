@@ -73,11 +73,17 @@ signoff/core.toml`, SIGNOFF PASS), and their capacitance-only extractions replac
 in every bench of `signoff/comshift.toml`. The varactor pairs are pMOS devices whose source, drain
 and well sit on each pair's centre, which keeps their junctions off node x, and the top level hangs
 an estimate of each well's junction on the centres, because neither the kit's pMOS model nor the
-extraction carries it. On this core the load tunes at tt and ff_cold, and with both codes held it
-trims within 5 degrees at ff_cold only (6.1 degrees at tt), while the slow corners are far off: the
-ss die trims to the end of the phase DAC at 27 C, and at 1.08 V its loss climbs past +120 ohm.
-S31 stays below its window at tt and at the slow corners, because the gain cell that is stable at ff_cold with its code at the top cannot bring R below zero at tt. Every
-unmet row stands in `signoff/pending` with its figure.
+extraction carries it. On this core the load tunes over more than 90 degrees at tt and ff_cold,
+and with both codes held it trims within 5 degrees at ff_cold only (6.1 degrees at tt). The tuning
+range and the whole-circuit function fail at VDD 1.08 V on slow, typical and fast dies, because the
+inductor's loss follows VDD (design notes, section Active inductor and varactor). The locked corners
+put only the slow die at 1.08 V, where the loss climbs past +120 ohm and the trim also runs to the
+end of the phase DAC, so signoff prints no figure for the typical and fast dies there. S11 misses at
+the slow corners, and also on a fast die at 85 C, another case that no locked corner holds. S31
+stays below its window at every corner, because the gain cell that is stable at ff_cold with its
+code at the top cannot bring R below zero at tt. The RF figures are small-signal. The datasheet
+gives the input level at which they hold, and the power-down order that keeps the varactor oxide
+within its rating. Every unmet row stands in `signoff/pending` with its figure.
 
 One cause lies under the slow corners and the trim rows: the OTAs lag by 14 to 18 degrees at
 2.44 GHz, so the inductor alone reads 3.3 times its low-frequency reactance, and the load's pole
@@ -110,9 +116,9 @@ verdicts (the lock not compared) and the same figures as run J in every row.
 
 | Figure | Typical | Worst corner | Limit | Status | Run |
 |---|---|---|---|---|---|
-| Phase tuning range at 2.44 GHz, V_VAR 0 to 1.2 V (E) | 150.9 deg | 3.94 deg (ss_hot) | at least 90 deg | unmet at ss_hot, ss_cold | B, sp |
+| Phase tuning range at 2.44 GHz, V_VAR 0 to 1.2 V (E) | 150.9 deg | 3.94 deg (ss_hot) | at least 90 deg | unmet at ss_hot, ss_cold, and at VDD 1.08 V on typical and fast dies | B, sp |
 | S31 over the tuning range (E) | -18.18 to -11.26 dB | -18.18 dB (tt) | -5 to -1 dB | unmet, out of reach | B, sp |
-| Largest S11, 2.40 to 2.48 GHz (E) | -7.80 dB | -6.40 dB (ss_hot) | at most -7 dB | unmet at ss_hot, ss_cold | B, sp |
+| Largest S11, 2.40 to 2.48 GHz (E) | -7.80 dB | -6.40 dB (ss_hot) | at most -7 dB | unmet at ss_hot, ss_cold, and on a fast die at 85 C | B, sp |
 | Least Rollett K, 1 to 5 GHz (E) | 3.83 | 2.32 (ff_cold) | above 1 | met | B, sp |
 | Largest \|delta\|, 1 to 5 GHz (E) | 0.425 | 0.456 (ss_hot) | below 1 | met | B, sp |
 | Trim residual at 27 C, both codes held (E) | 6.08 deg | 22.0 deg (ss_hot, ss_cold) | at most 5 deg | unmet at tt, ss_hot, ss_cold | B, sp |
@@ -121,14 +127,14 @@ verdicts (the lock not compared) and the same figures as run J in every row.
 | Phase sigma before trim, 30 samples (E) | 103.6 deg | | printed only | | B, trim |
 | Phase sigma at V_VAR 0 and 1.2 V with the held codes, 30 samples (E) | 74.3, 13.4 deg | | printed only | | B, trim |
 | Largest step between codes, 30 samples (E) | 122.8 deg | | project row, 10 deg | unmet | B, trim |
-| Output phase span in the whole-circuit transient (E) | 148.0 deg | 3.82 deg (ss_hot) | at least 90 deg | unmet at ss_hot, ss_cold | B, tran |
+| Output phase span in the whole-circuit transient (E) | 148.0 deg | 3.82 deg (ss_hot) | at least 90 deg | unmet at ss_hot, ss_cold, and at VDD 1.08 V on typical and fast dies | B, tran |
 | Closed-loop Re(Y) at x, least (E) | 0.688 mS | 0.211 mS (ff_cold) | project row, above 0 | met | B, ai_load |
 | Closed-loop Re(Y) at y, least (E) | -0.181 mS | -0.351 mS (ff_cold) | project row, above 0 | unmet | B, ai_load |
 | Gyrator ring-down, late over early window (E) | 0.0108 | 0.162 (ff_cold) | at most 0.5 | met | G and H, ai |
 | Ringing after a kick (E) | 0.00064 mV | 0.528 mV (ff_cold) | at most 1 mV | met | G and H, ring |
 | Start-up after supply ramps (E) | 433 ns | 748 ns (ss_cold) | at most 1000 ns | met | B, ring |
 | Distance from the healthy operating point after ramps (E) | 3.5e-6 % | 5.4e-6 % (ff_cold) | project row, 2 % | met | B, ring |
-| Largest thin-oxide voltage during ramps (E) | 1.305 V | 1.345 V (ss_cold) | at most 1.32 V | unmet at ss_cold | B, ring |
+| Largest thin-oxide voltage while the supplies rise (E) | 1.305 V | 1.345 V (ss_cold) | project row, at most 1.32 V | unmet at ss_cold; a fast fall of the supplies with V_VAR high exceeds the kit's 1.6 V rating | B, ring |
 | Power from both supplies, held codes (E) | 35.0 mW | | at most 40 mW | met | B, power |
 | Noise figure at 2.44 GHz (E) | 29.9 dB | | stretch, 20 dB | unmet | B, noise |
 | Input 1 dB compression (E) | -21.8 dBm; small-signal gain -13.0 dB | | stretch, at least -10 dBm | unmet | P, p1db |
@@ -147,16 +153,16 @@ verdicts (the lock not compared) and the same figures as run J in every row.
 | Extracted circulator alone, S21 at 2.44 GHz | -5.95 dB | -6.34 dB (ss_hot) | project row, at least -8 dB | met | B, core |
 | Core area from LVS, the four drawn cells | 63,845 um2 | | reported | | B, core |
 
-The trim residual and the phase sigma are read with both held codes after the whole trim. Run A of
-commit 1ea5a9a printed 0.41 degree of residual at tt and 29.4 degrees of sigma, read from the phase
-step's table with the gain code at 16; at tt the gain step to code 31 moves that phase by 14.7
-degrees, and the last step, with the gain held, keeps phase code 19 at 78.72 degrees against the
-reference of 84.8. The compression bench is not run by CI, so the macro's signoff run prints its
-stretch row as not measured; run P, which took 25 minutes, gives -21.8 dBm at the held codes 19
-and 31. The model row compares the model with the transistors at the held
-codes, where the model's load is the one-port's own impedance, so it checks the cascade with the
-circulator, not the split of the load into L and C. The model trim picks the same codes as the
-transistor trim at tt (phase 19, gain 31, model bench of run B).
+The trim residual and the phase sigma are read with both held codes after the whole trim. At tt the
+last step, with the gain held, keeps phase code 19 at 78.72 degrees against the reference of 84.8.
+The output phase span of the tone transient reads the phase at V_VAR 0 and 1.2 V only, so a span
+above 180 degrees prints as 360 degrees less the span (at ff_cold, 166.3 degrees against the sp
+sweep's 193.9 in run B). The compression bench is not run by CI, so the macro's signoff run prints
+its stretch row as not measured; run P, which took 25 minutes, gives -21.8 dBm at the held codes 19
+and 31. The model row compares the model with the transistors at the held codes, where the model's
+load is the one-port's own impedance, so it checks the cascade with the circulator, not the split of
+the load into L and C. The model trim picks the same codes as the transistor trim at tt (phase 19,
+gain 31, model bench of run B).
 
 Block figures at typical, from run B:
 
