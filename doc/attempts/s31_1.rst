@@ -32,10 +32,10 @@ Figures
 Run
 ---
 
-S31 is from the sp bench (``signoff sim signoff/comshift.toml sp --corner tt``) on the schematic,
-in the working tree between commits 1c5d9f5 and 7320604 on 2026-12-22. R at x is from the
-negative_conductance_load bench at 85 C on the same tree. The figures are the ones recorded then in
-the design notes, section Gain cell and S31. They were not run again.
+S31 is from the sp bench at tt on the schematic, in the working tree between commits 1c5d9f5 and
+7320604 on 2026-12-22. R at x is from a run at 85 C on the same tree, which the design notes record
+without the bench's name. The figures are the ones recorded then in the design notes, section Gain
+cell and S31. They were not run again.
 
 Outcome
 -------

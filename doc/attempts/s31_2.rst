@@ -30,16 +30,16 @@ Figures
      - 85 C
      - -5.0 and -10.2 ohm
    * - R at x at gain code 16 with a 36-unit tail (S)
-     - tt
+     - not recorded
      - -6.2 ohm, against -11.4 ohm with 15 units
 
 Run
 ---
 
-S31 is from the sp bench (``signoff sim signoff/comshift.toml sp``) at tt and ff_cold on the
-schematic of commit 7320604, 2026-12-22, and R at x from the negative_conductance_load bench on the
-same circuit. The figures are the ones recorded then in the design notes, section Gain cell and
-S31. They were not run again.
+S31 is from the sp bench at tt and ff_cold on the schematic of commit 7320604, 2026-12-22. The
+figures of R at x are from runs on the same circuit, which the design notes record without the
+bench's name, and the corner of the 36-unit tail is not recorded. The figures are the ones recorded
+then in the design notes, section Gain cell and S31. They were not run again.
 
 Outcome
 -------

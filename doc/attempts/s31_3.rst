@@ -56,13 +56,12 @@ Run
 ---
 
 Size a was run by hand with the sp testbench deck at tt and ff_cold on the schematic, on the tree of
-2026-12-22 before commit 3d3b678, which holds size b. No commit holds size a. The schematic
-figures of size b are from the sp bench (``signoff sim signoff/comshift.toml sp``) at tt and ff_cold
-on commit 3d3b678. The first extracted figure is from the clean-clone ``.ci/run`` at commit 1ea5a9a
-(2026-12-23), and the last row is from run B of the README, ``signoff run`` of
-signoff/comshift.toml at commit 52adc11 (2026-12-24), both on the extracted core with pMOS varactor
-pairs. The schematic figures are the ones recorded in the design notes, section Gain cell and S31,
-and were not run again.
+2026-12-22 before commit 3d3b678, which holds size b. No commit holds size a. The schematic figures
+of size b are from the sp bench at tt and ff_cold on the schematic of commit 3d3b678. The first
+extracted figure is from the clean-clone ``.ci/run`` at commit 1ea5a9a (2026-12-23), and the last
+row is from run B of the README, ``signoff run`` of signoff/comshift.toml at commit 52adc11
+(2026-12-24), both on the extracted core with pMOS varactor pairs. The schematic figures are the
+ones recorded in the design notes, section Gain cell and S31, and were not run again.
 
 Outcome
 -------
