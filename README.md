@@ -51,16 +51,18 @@ compression bench to the macro's configuration for `make p1db`, which CI does no
 
 Every command bench run trims its own circuit and mismatch sample first, at 27 C and nominal
 supplies, then holds both codes at its corner's supply and temperature. The trim keeps the phase
-code, then the gain code, then searches the phase code once more with the gain code held, all in
-one ngspice process, and the residual and the trimmed phase are read with both held codes. No bench
+code, then the gain code, then searches the phase code once more with the gain code held, all in one
+ngspice process, and the residual and the trimmed phase are read with both held codes. No bench
 reads a file that another bench or run wrote. The macro's signoff run is the long part of CI.
-`.ci/run` on a clean clone took 36.5 minutes on 8 cores at commit d001c8a (run J, below) and
-36.0 minutes at commit 4db7911 (run K), with the load-pole benches added, against the 30 minutes asked of it; it had taken 33.0 and 34.2 minutes at
-commits c5d5565 and dcb26da (runs G and H) and 34.6 and 36.6 minutes at commit 305feab (runs C and D). Every point of a trim costs one operating point of 3 to
-4 s of gmin stepping, and the 30 mismatch samples of the trim bench with their full phase sweeps,
-the 12 ring runs and the tone transients take most of the time. The item stays open in
-`signoff/pending` (ci_length), after the three attempts in the design notes (section Benches);
-no bench run took over 15 minutes.
+`.ci/run` on a clean clone took 50.2 minutes on 8 cores at commit 0ef5b92 (run L, below), with the
+same circuit and benches as run J, which took 36.5 minutes at commit d001c8a, and run K, 36.0
+minutes at commit 4db7911, against the 30 minutes asked of it. It had taken 33.0 and 34.2 minutes at
+commits c5d5565 and dcb26da (runs G and H) and 34.6 and 36.6 minutes at commit 305feab (runs C and
+D). Every point of a trim costs one operating point of 3 to 4 s of gmin stepping, and the 30
+mismatch samples of the trim bench with their full phase sweeps, the 12 ring runs and the tone
+transients take most of the time. The item stays open in `signoff/pending` (ci_length), after the
+three attempts in the design notes (section Benches). In run L the longest bench folder, tran at
+ff_cold, spans 11.9 minutes from its first file to its last.
 
 The trim register takes ten bits on SDI, MSB first, the phase code and then the gain code, and
 copies both into their latches on a rising SCLK edge while SUPD is high. RST_N sets both codes to 16.
@@ -100,19 +102,24 @@ Run B is `signoff run` of signoff/comshift.toml and of signoff/core.toml at comm
 2026-12-24, in a checkout with ../shared beside it. Run P is `make p1db` at the same commit. Runs C
 and D are `.ci/run` on clean clones at commit 305feab on 2026-12-24, with an empty HOME, C with
 ../shared beside the clone and D with nothing beside it; both ended SIGNOFF OPEN for the macro and
-SIGNOFF PASS for the core, and the macro's figures of runs C and D equal run B's in every row.
-Runs G and H are `.ci/run` on clean clones in the same way, G at commit c5d5565 with ../shared
-beside the clone and H at commit dcb26da with nothing beside it. The kicks run at 20 ps there
-instead of 10 ps, which moved the two kick rows (G and H in the Run column); every other figure of
-runs G and H equals run B's. Run I is `signoff run` of signoff/comshift.toml at commit e73c597,
-which added the load-pole benches; there the inductor deck's operating point failed at ss_cold
-under KLU, and the deck now runs on Sparse. Run J is `.ci/run` on a clean clone with an empty HOME
-at commit d001c8a, with ../shared beside the clone: exit 0, comshift SIGNOFF OPEN (spec 15 of 32,
-every failure on the pending list, faults 3 of 3) and core SIGNOFF PASS. Every figure below is from
-run B unless the Run column names another; the circuit is the same in runs B to K, and run J's
-figures equal run C's in every row that both print, save the two kick rows of runs G and H. Run K
-is the same at commit 4db7911 with nothing beside the clone: exit 0 after 36.0 minutes, the same
-verdicts (the lock not compared) and the same figures as run J in every row.
+SIGNOFF PASS for the core, and the macro's figures of runs C and D equal run B's in every row. Runs
+G and H are `.ci/run` on clean clones in the same way, G at commit c5d5565 with ../shared beside the
+clone and H at commit dcb26da with nothing beside it. The kicks run at 20 ps there instead of 10 ps,
+which moved the two kick rows (G and H in the Run column); every other figure of runs G and H equals
+run B's. Run I is `signoff run` of signoff/comshift.toml at commit e73c597, which added the
+load-pole benches; there the inductor deck's operating point failed at ss_cold under KLU, and the
+deck now runs on Sparse. Run J is `.ci/run` on a clean clone with an empty HOME at commit d001c8a,
+with ../shared beside the clone: exit 0, comshift SIGNOFF OPEN (spec 15 of 32, every failure on the
+pending list, faults 3 of 3) and core SIGNOFF PASS. Every figure below is from run B unless the Run
+column names another; the circuit is the same in runs B to L, and run J's figures equal run C's in
+every row that both print, save the two kick rows of runs G and H. Run K is the same at commit
+4db7911 with nothing beside the clone: exit 0 after 36.0 minutes, the same verdicts (the lock not
+compared) and the same figures as run J in every row. Run L is `.ci/run` on a clean clone with an
+empty HOME at commit 0ef5b92 on 2026-12-25, with ../shared beside the clone: exit 0 after 50.2
+minutes, lock PASS, comshift SIGNOFF OPEN (spec 15 of 32, every failure on the pending list, s31
+noted as out of reach with its three attempt records, faults 3 of 3) and core SIGNOFF PASS. The
+worst figure of every row in run L equals run J's. The commits after 0ef5b92 change only documents
+and the text of the pending row ci_length.
 
 | Figure | Typical | Worst corner | Limit | Status | Run |
 |---|---|---|---|---|---|
